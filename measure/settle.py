@@ -1,0 +1,83 @@
+import numpy as np
+
+from measure.errors import MeasureError, finite_scalar, finite_vector, same_length
+
+
+def _trace(t_s, v):
+    time = finite_vector("t_s", t_s, minimum=2)
+    volts = finite_vector("v", v, minimum=2)
+    same_length(t_s=time, v=volts)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("t_s must be strictly increasing")
+    return time, volts
+
+
+def _settle(time, volts, band):
+    final = volts[-1]
+    limit = band * abs(final)
+    outside = np.flatnonzero(np.abs(volts - final) > limit)
+    if outside.size == 0:
+        return 0.0
+
+    # interpolate the crossing of the band edge between the last sample
+    # outside and the first sample inside
+    last = outside[-1]
+    edge = final + np.sign(volts[last] - final) * limit
+    fraction = (edge - volts[last]) / (volts[last + 1] - volts[last])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return float(crossing) * 1e6
+
+
+def _started(time, volts, vmin, window_s, max_move):
+    if time[-1] - time[0] < window_s:
+        raise MeasureError(
+            f"record spans {time[-1] - time[0]:.3g} s, shorter than the {window_s:.3g} s window"
+        )
+    final = volts[-1]
+    if not final > vmin:
+        return 0
+
+    start = time[-1] - window_s
+    window = np.append(volts[time >= start], np.interp(start, time, volts))
+    move = (window.max() - window.min()) / abs(final)
+    return int(move < max_move)
+
+
+def settle_us(t_s, v, band=0.01):
+    """Time in us of the last entry into |v - v_final| <= band * |v_final|."""
+    time, volts = _trace(t_s, v)
+    band = finite_scalar("band", band)
+    if band <= 0:
+        raise MeasureError(f"band must be positive, got {band}")
+    return _settle(time, volts, band)
+
+
+def started(t_s, v, vmin=0.4, window_s=50e-6, max_move=1e-3):
+    """1 when the trace ends above vmin and is still within max_move over the last window."""
+    time, volts = _trace(t_s, v)
+    vmin = finite_scalar("vmin", vmin)
+    window_s = finite_scalar("window_s", window_s)
+    max_move = finite_scalar("max_move", max_move)
+    if window_s <= 0 or max_move <= 0:
+        raise MeasureError("window_s and max_move must be positive")
+    return _started(time, volts, vmin, window_s, max_move)
+
+
+def startup_figures(t_s, v, run_end_us, band=0.01, vmin=0.4, window_s=50e-6, max_move=1e-3):
+    """Settling time, final value and start flag of one start-up record.
+
+    A record that never started reports the whole run as its settling time,
+    because a dead output settles early onto its own leakage level.
+    """
+    time, volts = _trace(t_s, v)
+    run_end_us = finite_scalar("run_end_us", run_end_us)
+
+    # catches a run length passed in seconds, which would pass any limit
+    if run_end_us < time[-1] * 1e6 * (1 - 1e-9):
+        raise MeasureError(
+            f"run_end_us = {run_end_us} is before the last sample at {time[-1] * 1e6} us"
+        )
+
+    flag = started(time, volts, vmin=vmin, window_s=window_s, max_move=max_move)
+    settle = settle_us(time, volts, band=band) if flag else run_end_us
+    return {"settle_us": settle, "vref": float(volts[-1]), "started": flag}
