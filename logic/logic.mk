@@ -1,5 +1,3 @@
-# trim decoder, synthesised to sg13g2 standard cells and written out as spice
-
 DECODER_KIT ?= $(PDK_ROOT)/ihp-sg13g2
 DECODER_LIB ?= $(DECODER_KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 DECODER_CELLS ?= $(DECODER_KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,0 +1,29 @@
+CONFIG := signoff/waver_trim.toml
+TYPICAL_BENCHES := op line startup trim psrr
+
+export PDK := ihp-sg13g2
+
+.PHONY: all typical test unit signoff step-mc clean
+
+all: typical
+
+include logic/logic.mk
+
+typical: build/wt_decoder.sp
+	@for bench in $(TYPICAL_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^$$bench tt" || exit 1; \
+	done
+
+test: unit signoff
+
+unit: build/wt_decoder.sp
+	python3 -m pytest -q tests
+
+signoff: build/wt_decoder.sp
+	signoff run $(CONFIG)
+
+step-mc: build/wt_decoder.sp
+	python3 benches/step_mc.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+waver-trim operating point, code 4 under reset
+
+.include ip/wt_core.sp
+.include ip/waver_trim.sp
+.include build/wt_decoder.sp
+
+vdd vdd 0 {vdd}
+
+* trim register outputs
+* rst_n low forces code 4, the code bits sit at an arbitrary value
+vrst rst 0 0
+rrst rst rst_n 1k
+vcode0 c0 0 {vdd}
+rcode0 c0 code0 1k
+vcode1 c1 0 0
+rcode1 c1 code1 1k
+vcode2 c2 0 {vdd}
+rcode2 c2 code2 1k
+
+xdut vdd 0 vref rst_n code0 code1 code2 waver_trim
+
+* next stage, 2 pF of mim
+xload vref 0 cap_cmim w=36.5u l=36.5u
+
+.option reltol=1e-4 noopiter method=gear
+
+.control
+set num_threads=1
+save v(vref) i(vdd) v(xdut.xcore.xptat.d1) v(xdut.xcore.xptat.n2) v(xdut.xcore.xptat.s3)
+tran 1u 200u
+let last = length(time) - 1
+let vref_end = v(vref)[last]
+let idd_ua = -i(vdd)[last] * 1e6
+let vds_mn1 = v(xdut.xcore.xptat.d1)[last]
+let vds_mn2 = v(xdut.xcore.xptat.n2)[last] - v(xdut.xcore.xptat.s3)[last]
+echo "vref = $&vref_end"
+echo "idd_ua = $&idd_ua"
+echo "vds_mn1_v = $&vds_mn1"
+echo "vds_mn2_v = $&vds_mn2"
+.endc
+
+.end

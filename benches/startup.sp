@@ -1,0 +1,26 @@
+waver-trim start-up after a 10 us supply ramp
+
+.include ip/wt_core.sp
+.include ip/waver_trim.sp
+.include build/wt_decoder.sp
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+* register held in reset while the supply comes up
+xlo lo vdd 0 sg13g2_tielo
+rrst lo rst_n 1k
+rcode lo code 1k
+xdut vdd 0 vref rst_n code code code waver_trim
+xload vref 0 cap_cmim w=36.5u l=36.5u
+
+.option method=gear
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(vref)
+tran 0.1u 300u 0 0.2u
+wrdata startup.txt v(vref)
+.endc
+
+.end

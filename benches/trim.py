@@ -1,0 +1,159 @@
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import runlog  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.boxtc import box_tc_ppm  # noqa: E402
+from measure.trimpick import CODES, best_code, steps_ok, two_temperature_pick  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+
+T_COLD = -10.0
+T_HOT = 90.0
+T_STEP = 5.0
+T_REF = 27.0
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+DUT = """
+vdd vdd 0 {vdd}
+
+* trim register, released from reset
+vrst rst 0 {vdd}
+rrst rst rst_n 1k
+vcode0 c0 0 0
+rcode0 c0 code0 1k
+vcode1 c1 0 0
+rcode1 c1 code1 1k
+vcode2 c2 0 0
+rcode2 c2 code2 1k
+
+xdut vdd 0 vref rst_n code0 code1 code2 waver_trim
+xload vref 0 cap_cmim w=36.5u l=36.5u
+"""
+
+
+def kit_file(*parts):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise runlog.BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root, "ihp-sg13g2", *parts)
+    if not path.exists():
+        raise runlog.BenchError(f"{path}: not found")
+    return path
+
+
+def write_deck(folder, vdd):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise runlog.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    decoder = ROOT / "build" / "wt_decoder.sp"
+    if not decoder.is_file():
+        raise runlog.BenchError(f"{decoder}: not built, run make")
+    cells = kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+    lines = [
+        "waver-trim temperature sweep of every code",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'ip' / 'wt_core.sp'}",
+        f".include {ROOT / 'ip' / 'waver_trim.sp'}",
+        f".include {decoder}",
+        f".include {cells}",
+        DUT.format(vdd=vdd),
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "save v(vref)",
+    ]
+
+    # code bits through the register's 1 kohm, one sweep and one 27 C point per code
+    for code in CODES:
+        for bit in range(3):
+            level = vdd if (code >> bit) & 1 else 0.0
+            lines.append(f"alter vcode{bit} dc={level}")
+        lines += [
+            f"dc temp {T_COLD} {T_HOT} {T_STEP}",
+            f"wrdata sweep{code}.txt v(vref)",
+            f"option temp={T_REF}",
+            "op",
+            f"wrdata ref{code}.txt v(vref)",
+        ]
+    lines += [".endc", ".end", ""]
+    deck = folder / "trim.sp"
+    deck.write_text("\n".join(lines))
+
+    # the kit's compact models, loaded the way its own .spiceinit does
+    init = [f"osdi '{kit_file('libs.tech', 'ngspice', 'osdi', name)}'" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    return deck
+
+
+def simulate(folder, deck):
+    log = folder / "trim.log"
+    with log.open("w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT
+        )
+    if result.returncode != 0:
+        raise runlog.BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    runlog.check_log(log)
+
+
+def sweep_of(folder, code):
+    temp, vref = read_wrdata(folder / f"sweep{code}.txt").vector("v(vref)")
+    _, ref = read_wrdata(folder / f"ref{code}.txt").vector("v(vref)")
+    if ref.size != 1:
+        raise MeasureError(f"ref{code}.txt holds {ref.size} points, one expected")
+    if np.any(np.abs(temp - T_REF) < 1e-6):
+        raise MeasureError(f"sweep{code}.txt already holds {T_REF} C")
+    order = np.argsort(np.append(temp, T_REF))
+    return np.append(temp, T_REF)[order], np.append(vref, ref[0])[order]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tc-max", type=float, required=True)
+    parser.add_argument("--tc-stretch", type=float, required=True)
+    args = parser.parse_args()
+
+    folder = runlog.run_dir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    simulate(folder, write_deck(folder, vdd))
+
+    tc, cold, hot, at_ref = [], [], [], []
+    for code in CODES:
+        temp, vref = sweep_of(folder, code)
+        tc.append(box_tc_ppm(temp, vref, t_ref=T_REF))
+        cold.append(vref[np.argmin(np.abs(temp - T_COLD))])
+        hot.append(vref[np.argmin(np.abs(temp - T_HOT))])
+        at_ref.append(vref[np.argmin(np.abs(temp - T_REF))])
+
+    picked = two_temperature_pick(CODES, cold, hot)
+    best = best_code(CODES, tc)
+    rising, steps = steps_ok(CODES, at_ref)
+
+    print(f"tc_ppm = {tc[picked]:.2f}")
+    print(f"tc_pass = {int(tc[picked] <= args.tc_max)}")
+    print(f"tc_pass_stretch = {int(tc[picked] <= args.tc_stretch)}")
+    print(f"code = {picked}")
+    print(f"code_best = {best}")
+    print(f"tc_best_ppm = {tc[best]:.2f}")
+    print(f"steps_ok = {int(rising)}")
+    print(f"step_min_mv = {min(steps) * 1e3:.3f}")
+    print(f"step_max_mv = {max(steps) * 1e3:.3f}")
+    print(f"tc_code4_ppm = {tc[4]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (runlog.BenchError, MeasureError, KeyError, ValueError) as error:
+        runlog.fail(error)
