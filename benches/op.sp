@@ -7,14 +7,14 @@ waver-trim operating point, code 4 under reset
 vdd vdd 0 {vdd}
 
 * trim register outputs
-* rst_n low forces code 4, the code bits sit at an arbitrary value
+* the code bits swing from 101 to 010 with 2 ns edges halfway, which rst_n low must hide
 vrst rst 0 0
 rrst rst rst_n 1k
-vcode0 c0 0 {vdd}
+vcode0 c0 0 pwl(0 {vdd} 100u {vdd} 100.002u 0)
 rcode0 c0 code0 1k
-vcode1 c1 0 0
+vcode1 c1 0 pwl(0 0 100u 0 100.002u {vdd})
 rcode1 c1 code1 1k
-vcode2 c2 0 {vdd}
+vcode2 c2 0 pwl(0 {vdd} 100u {vdd} 100.002u 0)
 rcode2 c2 code2 1k
 
 xdut vdd 0 vref rst_n code0 code1 code2 waver_trim

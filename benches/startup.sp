@@ -19,7 +19,7 @@ xload vref 0 cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_vecnames
 save v(vref)
-tran 0.1u 300u 0 0.2u
+tran 0.1u 300u 0 0.1u
 wrdata startup.txt v(vref)
 .endc
 

@@ -121,7 +121,7 @@ These faults appeared in simulation of the first circuits. Each has a note in do
    * - 16
      - A start-up sink made of long NMOS with gates at VDD leaked gate current, which held the NMOS injector on at fast and gave 40,000 ppm/V.
      - fatal (line_reg)
-     - The node that drives the NMOS injector is held low by an NMOS unit copy of I1/4, so no gate of it sits at VDD.
+     - The node that drives the NMOS injector is driven from the sense node by an inverter, whose NMOS is fully on in a running core, so the node sits within microvolts of VSS.
      - line_reg at fast.
 
 The changes of cases 14 to 16 alter the architecture (a follower in wt_ptat, a second cascode and the nc2 port). They have not yet had the independent reading that the plan had, and that review stands in the pending list.

@@ -11,7 +11,7 @@ I1 rose 0.28 % from 1.08 to 1.32 V. The PMOS diode node pg follows the supply, a
 Start-up leakage
 ----------------
 
-At the fast corner VREF rose exponentially with the supply. The node that turns on the NMOS injector was held low by four long NMOS with gates at VDD, and their gate tunnelling current kept it at 80 to 165 mV, so the injector put 11 nA into pg. That node is now held low by an NMOS unit copy of I1/4, and the injector carries 0.08 nA at fast, 27 C.
+At the fast corner VREF rose exponentially with the supply. The node that turns on the NMOS injector was held low by four long NMOS with gates at VDD, and their gate tunnelling current kept it at 80 to 165 mV, so the injector put 11 nA into pg. That node is now driven from sn by an inverter whose NMOS is fully on in a running core, so it sits at 34 uV at fast, 90 C, 1.32 V, and the off injector carries 0.39 nA there.
 
 Results
 -------

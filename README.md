@@ -1,0 +1,65 @@
+# waver-trim
+
+waver-trim is a 0.55 V current-summation bandgap reference for IHP SG13G2 with no amplifier, for the ADC and regulator references of a battery-powered chip on a 1.2 V supply. A weak-inversion PTAT current I1 is mirrored into a diode-connected npn13G2, which gives the CTAT voltage VE, and into the output node. Two rhigh resistors sum the PTAT current with the current that VE drives through R2, so VREF = R1/(R1+R2)·(VE + I4·R2). A 3-bit code adds or removes k − 4 equal PTAT steps at the output to trim the temperature coefficient.
+
+```
+                              vdd
+        +-----------+-----------+-----------+-----------+
+        |           |           |           |           |
+    wt_startup --> wt_ptat <--> wt_bias     |           |
+      pg, ng        | pg pc ng nc nc2       |           |
+                    +-------> wt_ctat --ve--> wt_out ---+---> vref
+                    +-----------------------> wt_tca ---+
+                                                ^ add_n[2:0], sub[3:0]
+    rst_n, code[2:0] -------> wt_decoder -------+
+                              vss
+```
+
+The core, wt_core, contains wt_ptat, wt_bias, wt_ctat, wt_out and wt_tca. The top level, waver_trim, contains wt_core, wt_startup and wt_decoder.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | also the substrate |
+| vref | output | 0.55 V, about 230 kohm, for a high-impedance load up to 2 pF |
+| rst_n | input | active low, forces code 4 while the chip's trim register is not valid |
+| code[2:0] | input | trim code k, held static by the chip's trim register |
+
+## Results
+
+Figures from `signoff run signoff/waver_trim.toml`, every row on the schematic (transistors of the kit, decoder as sg13g2 cells), none yet on an extracted layout. Where a row covers several corners, the worst value is given with its corner.
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| VREF, code 4, 1.2 V, 27 C | 0.50 to 0.60 V | 0.548 V | tt |
+| supply current, 1.2 V, 27 C | at most 8 uA | 3.56 uA | tt |
+| TC after the two-temperature trim, nominal | at most 50 ppm/C | 14.2 ppm/C | tt |
+| TC after the two-temperature trim, nominal, every corner | at most 50 ppm/C | 36.8 ppm/C | fast |
+| line regulation, 1.08 to 1.32 V, 27 C, codes 4 and 7 | at most 1500 ppm/V | 398 ppm/V | fast |
+| settling after a 10 us ramp to 1.08 V | at most 100 us | 111.9 us (missed) | slow, -10 C |
+| PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 41.7 dB | slow |
+
+Rows not met or not built yet are listed in signoff/pending with their reasons.
+
+## Use
+
+The project needs the `signoff` command, the project's tested sign-off tool, on the PATH, with ngspice 45, Yosys (with read_slang) and the ihp-sg13g2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make        # synthesise the decoder and run every bench of the whole circuit at typical
+make test   # unit tests, then signoff run signoff/waver_trim.toml
+```
+
+`make step-mc` repeats the Monte Carlo that chose the trim step. The Python measurement code needs numpy and scipy, and the tests pytest.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit per block, wt_core.sp and waver_trim.sp |
+| logic/ | wt_decoder.sv, its synthesis script and the SPICE writer for its netlist |
+| benches/ | ngspice decks and command benches |
+| measure/ | box TC, line regulation, settling, two-temperature trim |
+| signoff/ | sign-off configuration, the copy of the locked limits, pending list |
+| tests/ | unit tests, cases/, faults/ |
+| doc/ | design review table, design failures, trim step selection |
