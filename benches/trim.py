@@ -21,6 +21,11 @@ T_STEP = 5.0
 T_REF = 27.0
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
+# a few mismatch samples fail the operating point from scratch with the base options, through
+# gmin and source stepping to a transient op that also fails, and converge with another pivot
+# threshold or a 1e15 ohm shunt on every node, so such a sample is run again with the next set
+RETRY_OPTIONS = ("", "pivrel=1e-5", "rshunt=1e15")
+
 DUT = """
 vdd vdd 0 {vdd}
 
@@ -49,7 +54,7 @@ def kit_file(*parts):
     return path
 
 
-def write_deck(folder, vdd):
+def write_deck(folder, vdd, options):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -67,6 +72,7 @@ def write_deck(folder, vdd):
         f".include {ROOT / 'ip' / 'waver_trim.sp'}",
         f".include {decoder}",
         f".include {cells}",
+        f".option {options}" if options else "",
         DUT.format(vdd=vdd),
         ".control",
         "set num_threads=1",
@@ -126,7 +132,14 @@ def main():
 
     folder = runlog.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    simulate(folder, write_deck(folder, vdd))
+    for attempt, options in enumerate(RETRY_OPTIONS):
+        try:
+            simulate(folder, write_deck(folder, vdd, options))
+            break
+        except runlog.BenchError as error:
+            print(f"options {attempt} failed: {error}", file=sys.stderr)
+            if attempt == len(RETRY_OPTIONS) - 1:
+                raise
 
     tc, cold, hot, at_ref = [], [], [], []
     for code in CODES:
@@ -150,6 +163,7 @@ def main():
     print(f"step_min_mv = {min(steps) * 1e3:.3f}")
     print(f"step_max_mv = {max(steps) * 1e3:.3f}")
     print(f"tc_code4_ppm = {tc[4]:.2f}")
+    print(f"solver_retry = {attempt}")
 
 
 if __name__ == "__main__":

@@ -34,10 +34,14 @@ Figures from `signoff run signoff/waver_trim.toml`, every row on the schematic (
 | VREF, code 4, 1.2 V, 27 C | 0.50 to 0.60 V | 0.548 V | tt |
 | supply current, 1.2 V, 27 C | at most 8 uA | 3.56 uA | tt |
 | TC after the two-temperature trim, nominal | at most 50 ppm/C | 14.2 ppm/C | tt |
-| TC after the two-temperature trim, nominal, every corner | at most 50 ppm/C | 36.8 ppm/C | fast |
-| line regulation, 1.08 to 1.32 V, 27 C, codes 4 and 7 | at most 1500 ppm/V | 398 ppm/V | fast |
-| settling after a 10 us ramp to 1.08 V | at most 100 us | 111.9 us (missed) | slow, -10 C |
-| PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 41.7 dB | slow |
+| TC after the two-temperature trim, nominal, every corner | at most 50 ppm/C | 35.3 ppm/C | fast |
+| TC after trim at most 50 ppm/C, 40 mismatch samples, 1.08 V | at least 36 of 40 | 40 of 40 | slow |
+| start-up, 40 mismatch samples, 1.08 V, -10 C | every sample | 40 of 40 | slow |
+| VREF, 40 mismatch samples, code 4, 1.08 V, -10 C | 0.5225 to 0.5775 V | 0.5408 to 0.5529 V | slow |
+| line regulation, 1.08 to 1.32 V, 27 C, codes 4 and 7 | at most 1500 ppm/V | 409 ppm/V | fast |
+| settling after a 10 us ramp to 1.08 V, -10 and 90 C | at most 100 us | 51.2 us | slow, 90 C |
+| drain of MN2 at 90 C (own row) | at least 125 mV | 166 mV | slow |
+| PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 41.3 dB | slow |
 
 Rows not met or not built yet are listed in signoff/pending with their reasons.
 
