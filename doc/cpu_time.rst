@@ -18,5 +18,8 @@ The trim bench runs one DC temperature sweep per code and one operating point at
    * - signoff run, whole, every row and the planted fault
      - 62 min
      - 10.1 min
+   * - .ci/run on a clean clone with an empty HOME, unit tests and the whole signoff run
+     - 65 min
+     - 11.5 min
 
-The whole run holds 83 trim runs (40 samples at slow, 40 at tt and three nominal corners), 80 start-up transients and the other benches. The CI run adds the unit tests, which take under a minute.
+The whole run holds 83 trim runs (40 samples at slow, 40 at tt and three nominal corners), 80 start-up transients and the other benches. The CI run adds the decoder synthesis and the unit tests, which take a few seconds.

@@ -34,7 +34,7 @@ Review of the plan
      - The trim bench as transients, 83 runs of 11 transients each, about 6 CPU hours.
      - serious (CI time)
      - One DC temperature sweep per code. No planted fault is aimed at a trim row, because a fault reruns its row at every corner.
-     - CPU time record in the section on CPU time of the datasheet notes (doc/cpu_time.rst).
+     - The CPU time record, CPU time.
    * - 5
      - Extracted core with the npn13G2 written with le and we only, so selft=1 returns and the thermal node stalls the solver at zero current and at cold. A stalled operating point falls back to a transient one without notice.
      - serious (startup_mc, line_reg)
@@ -54,7 +54,7 @@ Review of the plan
      - Budget figures of the plan (EA of the npn13G2, super-PTAT diode current, resistor values, step size).
      - minor
      - Restated in the budgets. The step was then chosen by Monte Carlo.
-     - Trim step Monte Carlo (doc/trim_step.rst).
+     - Trim step selection, the Monte Carlo that set the step.
    * - 9
      - The npn13G2 at 90 C runs near VBE = 0.575 V, below the card's fitted range of 0.65 to 0.96 V.
      - minor
@@ -97,7 +97,7 @@ Second reading of the plan
 Findings of the design work
 ---------------------------
 
-These faults appeared in simulation of the first circuits. Each has a note in doc/failures/.
+These faults appeared in simulation of the first circuits. Each has a note among the design failures.
 
 .. list-table::
    :header-rows: 1

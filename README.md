@@ -43,6 +43,19 @@ Figures from `signoff run signoff/waver_trim.toml`, every row on the schematic (
 | drain of MN2 at 90 C (own row) | at least 125 mV | 166 mV | slow |
 | PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 41.3 dB | slow |
 
+At the typical corner alone, `make` prints the following (nominal sample, schematic).
+
+| Figure | tt |
+|---|---|
+| VREF, code 4, 1.2 V, 27 C | 0.548 V |
+| supply current | 3.56 uA |
+| drain of MN1 and MN2, 27 C | 184 mV and 129 mV |
+| line regulation, code 4 and code 7 | 304 and 28 ppm/V |
+| settling after a 10 us ramp to 1.08 V, -10 and 90 C | 25.0 and 50.5 us |
+| TC at code 4, and after the two-temperature trim (code 5) | 21.2 and 14.2 ppm/C |
+| trim step at 27 C | 6.1 to 6.4 mV |
+| PSRR at 100 kHz, 2 pF | 43.8 dB |
+
 Rows not met or not built yet are listed in signoff/pending with their reasons.
 
 ## Use
