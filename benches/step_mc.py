@@ -33,9 +33,10 @@ CORNERS = {
     "fast": {"mos": "mos_ff", "res": "res_bcs", "hbt": "hbt_bcs", "cap": "cap_bcs", "vdd": 1.32},
 }
 
-# in a few samples of 40 an operating point from scratch fails with every option set tried,
-# through gmin and source stepping to a transient op that also fails, while the other sets
-# converge. such a sample is run again with the next set. they agree within 0.02 uV/K of slope
+# an operating point from scratch can fail with one option set, through gmin and source stepping
+# to a transient op that also fails, and converge with another. the base set failed in up to a
+# quarter of the samples, so such a sample is run again with the next set. the sets agree
+# within 0.02 uV/K of code-4 slope
 SPICE_OPTIONS = (
     "reltol=1e-4 noopiter",
     "reltol=1e-4 noopiter pivrel=1e-5",
@@ -386,7 +387,7 @@ def summary(results, faults):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Monte Carlo of the trim step at the slow corner.")
+    parser = argparse.ArgumentParser(description="Mismatch Monte Carlo of the trim step.")
     parser.add_argument("--step", type=int,
                         help="step is i1/STEP, STEP a multiple of 4, by default the one of ip/wt_tca.sp")
     parser.add_argument("--seeds", type=parse_seeds, default=parse_seeds("1-40"), help="for example 1-40")

@@ -54,7 +54,7 @@ Review of the plan
      - Budget figures of the plan (EA of the npn13G2, super-PTAT diode current, resistor values, step size).
      - minor
      - Restated in the budgets. The step was then chosen by Monte Carlo.
-     - Trim step selection, the Monte Carlo that set the step.
+     - Trim step, the Monte Carlo that set the step.
    * - 9
      - The npn13G2 at 90 C runs near VBE = 0.575 V, below the card's fitted range of 0.65 to 0.96 V.
      - minor

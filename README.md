@@ -79,4 +79,4 @@ make test   # unit tests, then signoff run signoff/waver_trim.toml
 | measure/ | box TC, line regulation, settling, two-temperature trim |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending list |
 | tests/ | unit tests, cases/, faults/ |
-| doc/ | design review table, design failures, trim step selection |
+| doc/ | design review table, design failures, trim step, CPU time |
