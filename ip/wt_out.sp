@@ -7,6 +7,7 @@ xmp4_2 o2 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 xmp4c_2 vref pc o2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * r2, 25 segments of rhigh from ve to vref
+* with r1 it puts the code-4 slope near zero and vref at 0.547 V at slow, -10 C, sized on the transistor core
 xr2_1 ve r2_1 vss rhigh w=1u l=10u
 xr2_2 r2_1 r2_2 vss rhigh w=1u l=10u
 xr2_3 r2_2 r2_3 vss rhigh w=1u l=10u

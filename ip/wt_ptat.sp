@@ -1,7 +1,7 @@
 .subckt wt_ptat vdd vss pg pc ng nc nc2
 
 * mn1, four nmos units, diode-connected through mf
-* four units keep the inversion coefficient under 0.1 at fast, 90 C, and give 64 um2 for matching
+* four units run at i1/4 each, where gm/id is within 3 % of its weak-inversion value at typical, and give 64 um2 for matching
 xmn1_1 d1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmn1_2 d1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmn1_3 d1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -50,12 +50,13 @@ xmn2c n2c nc n2 vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.
 * second cascode on mn2
 * pg follows the supply, and the dibl of one cascode still moved mn2 by 15 mV/V, which is
 * 8000 ppm/V of i1, so a unit on nc2 holds the drain of mn2c
+* a plain unit, because its own dibl only moves the drain of mn2c
 xmn2cc pg nc2 n2c vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * level-shifted diode connection of mn1
 * mn1 alone in weak inversion has a vgs of only 80 to 155 mV, too little drain for the cascode and
 * under 4 ut at 90 C, so a follower from x1 drives ng and lets the cascode set the drain of mn1
-* the long follower drops about 0.4 V at a quarter of i1, set by the unit diode below ng
+* the long follower drops about 0.35 V at a quarter of i1, set by the unit diode below ng
 xmf vdd x1 ng vss sg13_lv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmfs ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 

@@ -20,6 +20,7 @@ xmpa0_15 a0_15 pg a0_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16
 xmpa0_16 a0_16 pg a0_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa0c aout0 pc a0_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * the step is steered, never cut off, so an off switch has 0.65 V of reverse gate drive and its leakage into vref stays at junction level
+* small switch, its resistance sits in series with a current source
 xmsa0 vref add_n0 aout0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * long dump keeps its leakage out of the step when on
 xmda0 aout0 add_n0 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
@@ -72,6 +73,7 @@ xmnb0_1 b0_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u p
 xmnb0_2 b0_2 ng b0_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb0_3 b0_3 ng b0_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb0_4 bout0 ng b0_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* steered to a pmos dump at vdd when off, as the add units are steered to vss
 xmss0 vref sub0 bout0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmds0 bout0 sub0 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 

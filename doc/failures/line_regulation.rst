@@ -16,4 +16,4 @@ At the fast corner VREF rose exponentially with the supply. The node that turns 
 Results
 -------
 
-The line bench (lr_ppm_per_v, code 4 and code 7, 27 C) gives 328 and 28 ppm/V at typical.
+The line bench (lr_ppm_per_v, code 4 and code 7, 27 C), run by ``make`` at the typical corner, gives 304 and 28 ppm/V, and the whole sign-off run gives at most 409 ppm/V, at fast.

@@ -11,4 +11,4 @@ In weak inversion MN1's gate, and so its drain, sits at 155 mV at -10 C and 80 m
 Fix
 ---
 
-A long NMOS follower from the cascode drain x1 drives ng, fed by a unit diode at a quarter of I1, so MN1 is diode-connected through a level shift. MN1 and MN2 now sit under equal cascodes on nc, MN1 one VR3 above MN2 (184 mV and 129 mV at typical, op bench). The nonlinearity of VR3 fell to about 5 %, and the untrimmed core at code 4 sweeps within 0.7 mV from -10 to 90 C at typical, slow and fast.
+A long NMOS follower from the cascode drain x1 drives ng, fed by a unit diode at a quarter of I1, so MN1 is diode-connected through a level shift. MN1 and MN2 now sit under equal cascodes on nc, MN1 one VR3 above MN2 (184 mV and 129 mV at typical, op bench). The nonlinearity of VR3 fell to about 5 %, and the untrimmed core alone (without wt_tca and the start-up, in a DC temperature sweep at the nominal supply of each corner) stayed within 0.7 mV from -10 to 90 C at typical, slow and fast.

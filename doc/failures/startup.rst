@@ -15,7 +15,7 @@ sp is now sn inverted by a PMOS and an NMOS of 1u/2u. In a dead core sn is low a
 Leakage of the pg injector
 --------------------------
 
-With two 0.5u/10u devices in series, the off pg injector carried 0.75 nA at fast, 90 C, 1.32 V. That is 0.085 % of I1 (880 nA) at the fast corner, and 0.14 % of I1 (527 nA) with fast MOS and res wcs, against the limit of 0.1 %.
+With two 0.5u/10u devices in series, the off pg injector carried 0.75 nA at fast, 90 C, 1.32 V. That is 0.085 % of I1 (880 nA) at the fast corner, and 0.14 % of I1 (527 nA) with fast MOS and res wcs, against the budget of 0.1 %.
 
 The current is the subthreshold current of the stack at zero gate drive. It fell more slowly than W/L, because narrow devices leak more per micrometre of width, so a narrower injector gained little. Each device is now 3u/200u, less than a third of the first W/L, with the size set by the next section. The off injector carries 0.39 nA (0.044 % of I1 at fast, 0.074 % with res wcs), while in a dead core it still pulls 0.8 to 1.9 uA out of pg, several times the sink current.
 
@@ -31,7 +31,7 @@ The injector itself now delivers the step. With 3u/200u devices, the charge in t
 Timestep too small in the npn13G2
 ---------------------------------
 
-The start-up bench (Gear integration, maximum step 0.2 us) stops at 3.43 us in some mismatch samples at slow, -10 C, with 'timestep too small' in the npn13G2 of wt_ctat while VDD passes 0.37 V. It stopped in 4 of the 40 samples with this start-up and in 1 of 40 with the first one. The failing time is the same in every run whatever the start-up, so the fault lies in the step sequence, not in the circuit. With a maximum step of 0.1 us, or with trapezoidal integration, every sample runs. A copy of the bench with uic on the tran line stops in the same way at slow, -10 C at 3.50 us. The mismatch rows of the start-up bench can only be measured once the bench uses one of these settings.
+The start-up bench (Gear integration, maximum step 0.2 us) stops at 3.43 us in some mismatch samples at slow, -10 C, with 'timestep too small' in the npn13G2 of wt_ctat while VDD passes 0.37 V. It stopped in 4 of the 40 samples with this start-up and in 1 of 40 with the first one. The failing time is the same in every run whatever the start-up, so the fault lies in the step sequence, not in the circuit. With a maximum step of 0.1 us, or with trapezoidal integration, every sample runs. A copy of the bench with uic on the tran line stops in the same way at slow, -10 C at 3.50 us. The bench now uses a maximum step of 0.1 us without uic, and in the whole sign-off run all 40 samples at slow, -10 C start.
 
 Verification
 ------------
