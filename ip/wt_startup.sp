@@ -24,4 +24,10 @@ xmni sp sn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmnip_1 pg sp h1 vss sg13_lv_nmos w=3u l=200u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
 xmnip_2 h1 sp vss vss sg13_lv_nmos w=3u l=200u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
 
+* wiring estimates, not devices
+* about 25 um of Metal1 each at 0.08 fF/um
+cw_sn sn vss 2f
+cw_sp sp vss 2f
+cw_h1 h1 vss 2f
+
 .ends wt_startup
