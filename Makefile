@@ -8,6 +8,7 @@ export PDK := ihp-sg13g2
 all: typical
 
 include logic/logic.mk
+include layout/layout.mk
 
 typical: build/wt_decoder.sp
 	@for bench in $(TYPICAL_BENCHES); do \
