@@ -17,7 +17,7 @@ typical: build/wt_decoder.sp
 
 test: unit signoff
 
-unit: build/wt_decoder.sp
+unit: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	python3 -m pytest -q tests
 
 signoff: build/wt_decoder.sp

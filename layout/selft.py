@@ -7,7 +7,16 @@ usage: python3 layout/selft.py build/extracted/wt_core.spice build/layout/wt_cor
 import re
 import sys
 
-NPN = re.compile(r"^\s*x\S*\s.*\bnpn13g2\b", re.I)
+NPN = re.compile(r"^\s*[xq]\S*\s.*\bnpn13g2\b", re.I)
+
+
+def missing_selft(text):
+    """The npn13G2 instances of a netlist that lack selft=0, as (line number, line)."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if NPN.match(line) and not re.search(r"\bselft\s*=\s*0(\.0*)?(\s|$)", line, re.I):
+            found.append((number, line.strip()))
+    return found
 
 
 def with_selft(text):
