@@ -10,7 +10,7 @@ all: typical
 include logic/logic.mk
 include layout/layout.mk
 
-typical: build/wt_decoder.sp
+typical: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^$$bench tt" || exit 1; \
 	done
@@ -20,7 +20,7 @@ test: unit signoff
 unit: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	python3 -m pytest -q tests
 
-signoff: build/wt_decoder.sp
+signoff: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	signoff run $(CONFIG)
 
 step-mc: build/wt_decoder.sp

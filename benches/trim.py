@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -68,7 +69,9 @@ def write_deck(folder, vdd, options):
         "waver-trim temperature sweep of every code",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'ip' / 'wt_core.sp'}",
+        # the core comes from the netlist once it is a listed cell (its extracted layout)
+        "" if re.search(r"^\.subckt\s+wt_core\s", Path(netlist).read_text(), re.I | re.M)
+        else f".include {ROOT / 'ip' / 'wt_core.sp'}",
         f".include {ROOT / 'ip' / 'waver_trim.sp'}",
         f".include {decoder}",
         f".include {cells}",
