@@ -199,6 +199,12 @@ def units(prefix, n):
     return [f"{prefix}{i}" for i in range(1, n + 1)]
 
 
+def like(name):
+    """A device, or the units of a series stack drawn for it (name_1, name_2, ...), in order."""
+    found = [k for k in DEV if k == name or re.fullmatch(re.escape(name) + r"_\d+", k)]
+    return sorted(found, key=lambda k: int(k.rsplit("_", 1)[1]) if k != name else 0)
+
+
 def centroid(slots):
     return tuple(round(sum(s[i] for s in slots) / len(slots), 6) for i in (0, 1))
 
@@ -240,9 +246,9 @@ row("resistors", "n", res_items, gap=1.0)
 row("npn", "n", [Item("xctat.xq1")], gap=1.2)
 
 # -- long NMOS: cascodes, follower, diodes of the bias, switches and dumps of the trim units
-row("nlong1", "n", [Item(n) for n in ["xptat.xmn1c", "xptat.xmn2c", "xptat.xmf", "xbias.xmnd2", "xbias.xmnd"]])
-row("nlong2", "n", [Item(n) for n in units("xtca.xmss", 0) + [f"xtca.xmss{i}" for i in range(4)]
-                    + [f"xtca.xmda{i}" for i in range(3)]])
+row("nlong1", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf", "xbias.xmnd2")
+                    for n in like(part)])
+row("nlong2", "n", [Item(n) for n in like("xbias.xmnd")])
 
 # -- NMOS units on ng outside the MN array: the follower's diode, the bias unit, the second cascode
 #    and the four subtract chains, with dummies at the ends
@@ -263,9 +269,8 @@ for r in range(4):
     row(f"mn{r}", "n", [dummy("nmos", "8u", "2u")] + [Item(n) for n in grid[r]] + [dummy("nmos", "8u", "2u")], gap=0.82)
 row("mn_dummy_hi", "n", [dummy("nmos", "8u", "2u") for _ in range(11)], gap=0.82)
 
-# -- long PMOS: the pc diode of the bias, the add switches and the subtract dumps
-row("plong", "p", [Item(n) for n in sorted(k for k in DEV if k.startswith("xbias.xmpd"))]
-    + [Item(f"xtca.xmsa{i}") for i in range(3)] + [Item(f"xtca.xmds{i}") for i in range(4)])
+# -- long PMOS: the pc diode of the bias
+row("plong", "p", [Item(n) for n in like("xbias.xmpd")])
 
 # -- the cascodes on pc, with dummies at the ends
 casc = ["xptat.xmp1c", "xptat.xmp2c", "xctat.xmp3c_1", "xctat.xmp3c_2", "xout.xmp4c_1", "xout.xmp4c_2",
@@ -294,6 +299,14 @@ for r in range(4):
         g = cells[(r, c)]
         items.append(dummy("pmos", "8u", "10u") if g == "fill" else Item(next(taken[g])))
     row(f"pg{r}", "p", items + [dummy("pmos", "8u", "10u")])
+
+# -- the trim units' switches and dumps: every other device of wt_tca, NMOS and PMOS in a row each
+for kind, region in (("nmos", "n"), ("pmos", "p")):
+    rest = sorted((k for k in DEV if k.startswith("xtca.") and k not in PLACED and DEV[k][0] == f"sg13_lv_{kind}"),
+                  key=lambda k: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", k)])
+    if rest:
+        row(f"tca_{kind}", region, [Item(n) for n in rest])
+ROWS.sort(key=lambda r: r["region"])  # the NMOS region below, the PMOS region above
 
 missing = sorted(set(DEV) - PLACED)
 if missing:
