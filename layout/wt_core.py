@@ -10,12 +10,21 @@
 # drawing and the schematic name every device alike; what is placed where is written out below.
 import os
 import re
+import sys
 
 import klayout.db as db
 
 ROOT = os.getcwd()
 OUT = os.path.join(ROOT, "build", "layout", "wt_core.gds")
 PR_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+
+
+def fail(message):
+    """Stop with an error; KLayout would end a raised SystemExit with status 0."""
+    print(f"layout/wt_core.py: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
 PORTS = "vdd vss vref pg ng add_n0 add_n1 add_n2 sub0 sub1 sub2 sub3".split()
 
 # ---------------------------------------------------------------- the schematic's devices, flattened
@@ -114,6 +123,8 @@ def tap(x1, y1, x2, y2, p):
 
 # ---------------------------------------------------------------- devices
 PCELLS = {}
+if db.Library.library_by_name("SG13_dev") is None:
+    fail("the kit's PCell library SG13_dev is not loaded: set KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
 
 
 def pcell(name, **params):
@@ -157,7 +168,7 @@ class Item:
             self.terms = [(c, 3.35 + 0.6, 3.33 + 1.7, 1, True), (b, 3.35 - 0.7, 3.33 - 1.7, 1, False),
                           (e, 3.35, 3.33, 2, False)]
         else:
-            raise SystemExit(f"no drawing for {name}, a {model}")
+            fail(f"no drawing for {name}, a {model}")
 
     def set_resistor_ends(self, flip):
         a, b = self.nets[:2]
@@ -310,7 +321,7 @@ ROWS.sort(key=lambda r: r["region"])  # the NMOS region below, the PMOS region a
 
 missing = sorted(set(DEV) - PLACED)
 if missing:
-    raise SystemExit(f"devices of the schematic not placed: {missing}")
+    fail(f"devices of the schematic not placed: {missing}")
 
 # ---------------------------------------------------------------- rows, channels and tracks
 PITCH, MARGIN, X0 = 0.8, 0.9, 0.0
@@ -407,5 +418,12 @@ for net, ys in trunk_ys.items():
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
+SHORT = {"mp1": "1", "mp2": "2", "mpb": "b", "mp3": "3", "mp4": "4", "a0": "x", "a1": "y", "a2": "z", "fill": "d"}
+print("pg array (1 2 mirror, b bias, 3 ctat, 4 output, x y z add chains, d dummy):")
+for r in range(4):
+    print("  d" + "".join(SHORT[cells[(r, c)]] for c in range(15)) + "d")
+print("resistors (1 2 3 for R1 R2 R3, d dummy): dd" + "".join(g[1] for g in slots) + "dd")
+print("MN array (a MN1, b MN2, d dummy): " + " / ".join(
+    "d" + "".join("a" if (r, c) in MN else "b" for c in range(9)) + "d" for r in range(4)))
 print(f"wrote {OUT}: {len(DEV)} devices, {sum(len(r['items']) for r in ROWS) - len(DEV)} dummies, "
       f"{len(TRUNK)} trunks, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

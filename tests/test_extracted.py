@@ -55,3 +55,11 @@ def test_a_missing_netlist_fails(tmp_path):
     from selft import main
     with pytest.raises(SystemExit):
         main(str(tmp_path / "none.spice"), str(tmp_path / "out.spice"))
+
+
+def test_inner_nets_are_named_as_in_the_schematic():
+    from selft import hierarchical_names
+    text = hierarchical_names("Xctat_xq1 ve ve vss vss npn13g2 nx=1\nX17 xptat_d1 ng vss vss sg13_lv_nmos w=8u l=2u\n"
+                              "C1 xtca_a0_4 net_9_7 1f\n")
+    assert text.splitlines() == ["Xctat_xq1 ve ve vss vss npn13g2 nx=1", "X17 xptat.d1 ng vss vss sg13_lv_nmos w=8u l=2u",
+                                 "C1 xtca.a0_4 net_9_7 1f"]
