@@ -64,7 +64,8 @@ ly.technology_name = "sg13g2"
 top = ly.create_cell("wt_core")
 LAY = {name: ly.layer(*ld) for name, ld in dict(
     activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0),
-    v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), m2pin=(10, 2), m4pin=(50, 2)).items()}
+    v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0),
+    m2pin=(10, 2), m4pin=(50, 2)).items()}
 
 
 def snap(v):
@@ -160,8 +161,11 @@ class Item:
             self.terms = [(s, 0.15, yt, 1, False), (d, l + 0.53, yt, 1, False), (g, 0.34 + l / 2, w + 0.38, 1, True)]
         elif model == "rhigh":
             self.w, self.h = 1.0, um(params["l"])
-            flip = getattr(self, "flip", False)
             self.terms = []
+        elif model == "cap_cmim":  # top plate (TopMetal1) first, led out above; bottom plate (Metal5) below
+            w, l = um(params["w"]), um(params["l"])
+            self.w, self.h = w + 1.2, l + 4.0
+            self.terms = [(nets[0], 0.6 + w / 2, l + 3.4, 5, True), (nets[1], 0.6 + w / 2, -0.4, 5, False)]
         elif model == "npn13G2":
             self.w, self.h = 6.7, 7.11
             c, b, e = nets[:3]
@@ -187,6 +191,15 @@ class Item:
         elif self.model == "rhigh":
             top.insert(db.DCellInstArray(pcell("rhigh", w=self.params["w"], l=self.params["l"]).cell_index(),
                                          db.DTrans(x, y)))
+        elif self.model == "cap_cmim":
+            w, l = um(self.params["w"]), um(self.params["l"])
+            top.insert(db.DCellInstArray(pcell("cmim", w=self.params["w"], l=self.params["l"]).cell_index(),
+                                         db.DTrans(x + 0.6, y + 1.2)))
+            cx = x + 0.6 + w / 2
+            rect("tm1", cx - 1.0, y + 1.2 + l - 2.0, cx + 1.0, y + l + 4.2)  # the top plate led out
+            square("tv1", cx, y + l + 3.4, 0.21)
+            square("m5", cx, y + l + 3.4, 0.4)
+            rect("m5", cx - 0.3, y - 0.6, cx + 0.3, y + 0.7)  # the bottom plate led out
         elif self.model == "npn13G2":
             top.insert(db.DCellInstArray(NPN.cell_index(), db.DTrans(x + 3.35, y + 3.33)))
             rect("m1", x + 3.35 + 0.45, y + 3.33 + 1.1, x + 3.35 + 0.75, y + 3.33 + 1.9)  # collector and base
@@ -252,6 +265,11 @@ res_items += [rdummy(), rdummy()]
 for group in R:
     assert centroid([(i, 0) for i, g in enumerate(slots) if g == group]) == (31.0, 0.0), group
 row("resistors", "n", res_items, gap=1.0)
+
+# -- MIM capacitors (compensation), side by side
+caps = sorted(k for k in DEV if DEV[k][0] == "cap_cmim")
+if caps:
+    row("caps", "n", [Item(n) for n in caps], gap=3.0)
 
 # -- the npn13G2 of the CTAT branch
 row("npn", "n", [Item("xctat.xq1")], gap=1.2)
@@ -377,7 +395,7 @@ for i, r in enumerate(ROWS):
         list(item.draw(x, y_row))
     for net, x, dy, metal, up in terms:
         ty = track_y[net, up]
-        stack(x, y_row + dy, metal, 3)
+        stack(x, y_row + dy, min(metal, 3), max(metal, 3))
         rect("m3", x - 0.15, y_row + dy, x + 0.15, ty)
         via(2, x, ty)
     for (net, up), ty in track_y.items():
