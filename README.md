@@ -67,6 +67,17 @@ make        # synthesise the decoder and run every bench of the whole circuit at
 make test   # unit tests, then signoff run signoff/waver_trim.toml
 ```
 
+The drawn core (wt_core) has a configuration of its own, signoff/wt_core.toml: DRC, LVS and its VREF at code 4 on the extracted netlist at the three corners. KLayout and Magic are needed too.
+
+```
+make layout         # build/layout/wt_core.gds (layout/wt_core.py) and the extraction with selft=0
+make layout-rules   # LU.b and the wide-metal spacing rules, measured by layout/rules.py
+make core-signoff   # signoff run signoff/wt_core.toml
+make doc/layout.png # the picture of the layout (layout/plot.py)
+```
+
+Every bench of signoff/waver_trim.toml simulates the extracted core, build/layout/wt_core.extracted.spice: Magic's netlist with selft=0 added to the npn13G2 and the nets inside the blocks named as in the schematic (xptat.d1), so that probes such as v(xdut.xcore.xptat.d1) work on both views.
+
 `make step-mc` repeats the Monte Carlo that chose the trim step. The Python measurement code needs numpy and scipy, and the tests pytest.
 
 ## Repository
@@ -77,6 +88,7 @@ make test   # unit tests, then signoff run signoff/waver_trim.toml
 | logic/ | wt_decoder.sv, its synthesis script and the SPICE writer for its netlist |
 | benches/ | ngspice decks and command benches |
 | measure/ | box TC, line regulation, settling, two-temperature trim |
+| layout/ | the layout script of wt_core, its make rules, the extraction copy with selft=0, rules.py, plot.py |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending list |
 | tests/ | unit tests, cases/, faults/ |
 | doc/ | design review table, design failures, trim step, CPU time |
