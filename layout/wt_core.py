@@ -204,8 +204,6 @@ class Item:
             top.insert(db.DCellInstArray(NPN.cell_index(), db.DTrans(x + 3.35, y + 3.33)))
             rect("m1", x + 3.35 + 0.45, y + 3.33 + 1.1, x + 3.35 + 0.75, y + 3.33 + 1.9)  # collector and base
             rect("m1", x + 3.35 - 0.85, y + 3.33 - 1.9, x + 3.35 - 0.55, y + 3.33 - 1.1)  # strips led out
-        for net, dx, dy, metal, up in self.terms:
-            yield net, x + dx, y + dy, metal, up
 
 
 def dummy(kind, w, l):
@@ -392,7 +390,7 @@ for i, r in enumerate(ROWS):
     track_y = {(n, False): y + MARGIN + (nb - 1 - k) * PITCH for n, k in below.items()}
     track_y |= {(n, True): y_above + k * PITCH for n, k in above.items()}
     for item, x in r["placed"]:
-        list(item.draw(x, y_row))
+        item.draw(x, y_row)
     for net, x, dy, metal, up in terms:
         ty = track_y[net, up]
         stack(x, y_row + dy, min(metal, 3), max(metal, 3))
