@@ -160,8 +160,8 @@ class Item:
             yt = min(0.3, w / 2)
             self.terms = [(s, 0.15, yt, 1, False), (d, l + 0.53, yt, 1, False), (g, 0.34 + l / 2, w + 0.38, 1, True)]
         elif model == "rhigh":
-            self.w, self.h = 1.0, um(params["l"])
-            self.terms = []
+            self.w, self.h = um(params["w"]), um(params["l"])
+            self.set_resistor_ends(False)
         elif model == "cap_cmim":  # top plate (TopMetal1) first, led out above; bottom plate (Metal5) below
             w, l = um(params["w"]), um(params["l"])
             self.w, self.h = w + 1.2, l + 4.0
@@ -177,7 +177,7 @@ class Item:
     def set_resistor_ends(self, flip):
         a, b = self.nets[:2]
         lo, hi = (b, a) if flip else (a, b)
-        self.terms = [(lo, 0.5, -0.28, 1, False), (hi, 0.5, self.h + 0.28, 1, True)]
+        self.terms = [(lo, self.w / 2, -0.28, 1, False), (hi, self.w / 2, self.h + 0.28, 1, True)]
 
     def draw(self, x, y):
         if self.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
@@ -212,9 +212,7 @@ def dummy(kind, w, l):
 
 
 def rdummy():
-    item = Item("dummy_r", ["vss", "vss", "vss"], "rhigh", {"w": "1u", "l": "10u"})
-    item.set_resistor_ends(False)
-    return item
+    return Item("dummy_r", ["vss", "vss", "vss"], "rhigh", {"w": "1u", "l": "10u"})
 
 
 def units(prefix, n):
