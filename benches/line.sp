@@ -1,4 +1,4 @@
-waver-trim line regulation, code 4 and code 7, 27 C
+waver-trim line regulation, codes 0, 4 and 7
 
 .include ip/wt_core.sp
 .include ip/waver_trim.sp
@@ -13,6 +13,14 @@ rcode4 lo4 code4 1k
 xdut4 vdd 0 vref4 rst_n4 code4 code4 code4 waver_trim
 xload4 vref4 0 cap_cmim w=36.5u l=36.5u
 
+* part trimmed to code 0, every subtract unit on
+xhi0 hi0 vdd 0 sg13g2_tiehi
+xlo0 lo0 vdd 0 sg13g2_tielo
+rrst0 hi0 rst_n0 1k
+rcode0 lo0 code0 1k
+xdut0 vdd 0 vref0 rst_n0 code0 code0 code0 waver_trim
+xload0 vref0 0 cap_cmim w=36.5u l=36.5u
+
 * part trimmed to code 7, every add unit on
 xhi7 hi7 vdd 0 sg13g2_tiehi
 rrst7 hi7 rst_n7 1k
@@ -23,9 +31,9 @@ xload7 vref7 0 cap_cmim w=36.5u l=36.5u
 .control
 set num_threads=1
 set wr_vecnames
-save v(vref4) v(vref7)
+save v(vref0) v(vref4) v(vref7)
 dc vdd 0 1.32 0.01
-wrdata line.txt v(vref4) v(vref7)
+wrdata line.txt v(vref0) v(vref4) v(vref7)
 .endc
 
 .end

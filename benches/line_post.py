@@ -12,7 +12,8 @@ try:
     folder = runlog.run_dir()
     runlog.check_log(folder / "run.log")
     record = read_wrdata(folder / "line.txt")
-    for code, vector in ((4, "v(vref4)"), (7, "v(vref7)")):
+    for code in (0, 4, 7):
+        vector = f"v(vref{code})"
         vdd, vref = record.vector(vector)
         figure = line_reg_ppm_per_v(vdd, vref)
         print(f"lr_ppm_per_v = {figure:.1f}")

@@ -22,11 +22,16 @@ xdut vdd 0 vref rst_n code0 code1 code2 waver_trim
 * next stage, 2 pF of mim
 xload vref 0 cap_cmim w=36.5u l=36.5u
 
+* thermal voltage at the run's temperature, for the cascode margins
+but ut 0 v='8.617333e-5*(temper+273.15)'
+rut ut 0 1g
+
 .option reltol=1e-4 noopiter method=gear
 
 .control
 set num_threads=1
-save v(vref) i(vdd) v(xdut.xcore.xptat.d1) v(xdut.xcore.xptat.n2) v(xdut.xcore.xptat.s3)
+save v(vref) i(vdd) v(ut) v(vdd) v(xdut.pg) v(xdut.xcore.nc2)
++ v(xdut.xcore.xptat.d1) v(xdut.xcore.xptat.n2) v(xdut.xcore.xptat.s3) v(xdut.xcore.xptat.x1) v(xdut.xcore.xptat.n2c)
 tran 1u 200u
 let last = length(time) - 1
 let vref_end = v(vref)[last]
@@ -37,6 +42,15 @@ echo "vref = $&vref_end"
 echo "idd_ua = $&idd_ua"
 echo "vds_mn1_v = $&vds_mn1"
 echo "vds_mn2_v = $&vds_mn2"
+
+* cascode margins in units of ut
+let ut_end = v(ut)[last]
+let margin_mn2cc = (v(xdut.pg)[last] - v(xdut.xcore.xptat.n2c)[last]) / ut_end
+let margin_mn1c = (v(xdut.xcore.xptat.x1)[last] - v(xdut.xcore.xptat.d1)[last]) / ut_end
+let margin_nc2 = (v(vdd)[last] - v(xdut.xcore.nc2)[last]) / ut_end
+echo "margin_mn2cc_ut = $&margin_mn2cc"
+echo "margin_mn1c_ut = $&margin_mn1c"
+echo "margin_nc2_ut = $&margin_nc2"
 .endc
 
 .end

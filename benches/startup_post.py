@@ -18,5 +18,7 @@ try:
     print(f"settle_us = {figures['settle_us']:.2f}")
     print(f"vref = {figures['vref']:.6f}")
     print(f"started = {figures['started']}")
+    print(f"peak_v = {figures['peak_v']:.6f}")
+    print(f"overshoot_pct = {figures['overshoot_pct']:.2f}")
 except (runlog.BenchError, MeasureError) as error:
     runlog.fail(error)

@@ -58,7 +58,10 @@ xmn2cc pg nc2 n2c vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 * under 4 ut at 90 C, so a follower from x1 drives ng and lets the cascode set the drain of mn1
 * the long follower drops about 0.35 V at a quarter of i1, set by the unit diode below ng
 xmf vdd x1 ng vss sg13_lv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmfs ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* two unit diodes below ng run the follower at i1/2, whose larger gate drive lifts x1 and keeps
+* the mn1 cascode 5.4 ut from its edge at 90 C
+xmfs_1 ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmfs_2 ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * pmos mirror 1:1 with low-voltage cascodes
 * unit 8u/10u is 80 um2 for matching and runs in moderate inversion at i1

@@ -4,11 +4,27 @@
 * pmos because its leakage at zero gate drive stays under 1 nA at fast, 90 C, while an nmos unit
 * leaks about 100 nA there and would turn the injectors off in a dead core
 xmps sn pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* four long devices in series sink about 100 nA, a third of i1 at slow, -10 C
-xmns_1 sn vdd k1 vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
-xmns_2 k1 vdd k2 vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
-xmns_3 k2 vdd k3 vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
-xmns_4 k3 vdd vss vss sg13_lv_nmos w=0.15u l=50u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+* twenty 0.15u/10u units in series sink about 100 nA, a third of i1 at slow, -10 C
+xmns_1 sn vdd k1 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_2 k1 vdd k2 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_3 k2 vdd k3 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_4 k3 vdd k4 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_5 k4 vdd k5 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_6 k5 vdd k6 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_7 k6 vdd k7 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_8 k7 vdd k8 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_9 k8 vdd k9 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_10 k9 vdd k10 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_11 k10 vdd k11 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_12 k11 vdd k12 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_13 k12 vdd k13 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_14 k13 vdd k14 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_15 k14 vdd k15 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_16 k15 vdd k16 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_17 k16 vdd k17 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_18 k17 vdd k18 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_19 k18 vdd k19 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
+xmns_20 k19 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
 
 * part n, pulls ng up while sn is low
 xmpin ng sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -18,16 +34,33 @@ xmpin ng sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7
 * and such a copy then holds sp near 0.3 V, which leaves this injector weak
 xmpi sp sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmni sp sn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-* two devices in series keep the off injector near 0.4 nA, 0.05 % of i1, at fast, 90 C, 1.32 V
-* 3u/200u, because the channel charge returned to pg as sp falls moves pg about 65 mV towards its
-* running value and shortens settling. at 1.5 times this area the kick overshoots
-xmnip_1 pg sp h1 vss sg13_lv_nmos w=3u l=200u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
-xmnip_2 h1 sp vss vss sg13_lv_nmos w=3u l=200u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
+* twenty 1.5u/10u units in series, a long off device that leaks well under 0.1 % of i1 at fast, 90 C
+* the channel charge that returns to pg as sp falls kicks the core. with twice this gate area
+* vref overshot its final value by 13 % at slow, -10 C and by 26 % with res wcs at -10 C
+xmnip_1 pg sp h1 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_2 h1 sp h2 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_3 h2 sp h3 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_4 h3 sp h4 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_5 h4 sp h5 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_6 h5 sp h6 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_7 h6 sp h7 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_8 h7 sp h8 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_9 h8 sp h9 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_10 h9 sp h10 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_11 h10 sp h11 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_12 h11 sp h12 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_13 h12 sp h13 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_14 h13 sp h14 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_15 h14 sp h15 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_16 h15 sp h16 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_17 h16 sp h17 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_18 h17 sp h18 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_19 h18 sp h19 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_20 h19 sp vss vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
 
 * wiring estimates, not devices
 * about 25 um of Metal1 each at 0.08 fF/um
 cw_sn sn vss 2f
 cw_sp sp vss 2f
-cw_h1 h1 vss 2f
 
 .ends wt_startup

@@ -64,10 +64,10 @@ def started(t_s, v, vmin=0.4, window_s=50e-6, max_move=1e-3):
 
 
 def startup_figures(t_s, v, run_end_us, band=0.01, vmin=0.4, window_s=50e-6, max_move=1e-3):
-    """Settling time, final value and start flag of one start-up record.
+    """Settling time, final value, start flag and overshoot of one start-up record.
 
-    A record that never started reports the whole run as its settling time,
-    because a dead output settles early onto its own leakage level.
+    A record that never started reports the whole run as its settling time and
+    100 % overshoot, because a dead output settles early onto its own leakage level.
     """
     time, volts = _trace(t_s, v)
     run_end_us = finite_scalar("run_end_us", run_end_us)
@@ -80,4 +80,12 @@ def startup_figures(t_s, v, run_end_us, band=0.01, vmin=0.4, window_s=50e-6, max
 
     flag = started(time, volts, vmin=vmin, window_s=window_s, max_move=max_move)
     settle = settle_us(time, volts, band=band) if flag else run_end_us
-    return {"settle_us": settle, "vref": float(volts[-1]), "started": flag}
+    final = float(volts[-1])
+    peak = float(volts.max())
+    return {
+        "settle_us": settle,
+        "vref": final,
+        "started": flag,
+        "peak_v": peak,
+        "overshoot_pct": 100.0 * (peak - final) / abs(final) if flag else 100.0,
+    }

@@ -147,6 +147,30 @@ def test_live_record():
     assert figures["vref"] == pytest.approx(0.55, rel=1e-6)
 
 
+def test_overshoot_of_a_ringing_record():
+    t = np.linspace(0.0, 300e-6, 30001)
+    v = 0.55 * (1 - np.exp(-t / 10e-6) * np.cos(2 * np.pi * t / 40e-6))
+    figures = startup_figures(t, v, run_end_us=300.0)
+    # first peak of the damped cosine, where tan(w t) = -1 / (w tau)
+    omega, tau = 2 * np.pi / 40e-6, 10e-6
+    t_peak = (np.pi - np.arctan(1 / (omega * tau))) / omega
+    ring = -np.exp(-t_peak / tau) * np.cos(omega * t_peak)
+    assert figures["peak_v"] == pytest.approx(0.55 * (1 + ring), rel=1e-4)
+    assert figures["overshoot_pct"] == pytest.approx(100 * ring, rel=1e-3)
+
+
+def test_monotonic_record_has_no_overshoot():
+    record = read_wrdata(CASES / "startup_live.txt")
+    t, v = record.vector("v(vref)")
+    assert startup_figures(t, v, run_end_us=300.0)["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dead_record_reports_full_overshoot():
+    record = read_wrdata(CASES / "startup_dead.txt")
+    t, v = record.vector("v(vref)")
+    assert startup_figures(t, v, run_end_us=300.0)["overshoot_pct"] == 100.0
+
+
 def test_run_end_in_seconds_is_refused():
     record = read_wrdata(CASES / "startup_dead.txt")
     t, v = record.vector("v(vref)")
