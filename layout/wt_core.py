@@ -271,13 +271,13 @@ if caps:
 row("npn", "n", [Item("xctat.xq1")], gap=1.2)
 
 # -- long NMOS: cascodes, follower, diodes of the bias, switches and dumps of the trim units
-row("nlong1", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf", "xbias.xmnd2")
-                    for n in like(part)])
+row("nlong1", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)])
 row("nlong2", "n", [Item(n) for n in like("xbias.xmnd")])
 
-# -- NMOS units on ng outside the MN array: the follower's diode, the bias unit, the second cascode
-#    and the four subtract chains, with dummies at the ends
-nrow = ["xptat.xmfs", "xbias.xmnb", "xptat.xmn2cc"] + [n for b in range(4) for n in units(f"xtca.xmnb{b}_", 4)]
+# -- NMOS units (8u/2u) outside the MN array: the follower's diodes, the bias unit, the nc2 diodes, the second
+#    cascode and the four subtract chains, with dummies at the ends
+nrow = like("xptat.xmfs") + ["xbias.xmnb"] + like("xbias.xmnd2") + ["xptat.xmn2cc"]
+nrow += [n for b in range(4) for n in units(f"xtca.xmnb{b}_", 4)]
 row("nunits", "n", [dummy("nmos", "8u", "2u")] + [Item(n) for n in nrow] + [dummy("nmos", "8u", "2u")])
 
 # -- MN1 (4) and MN2 (32) in one common-centroid array of 4 x 9 units, a dummy at each row's end and
