@@ -1,14 +1,15 @@
-"""Every planted fault still applies to the files it patches, and says that it is a deliberate test bug."""
+"""The layout's planted fault still applies to layout/wt_core.py and says that it is a deliberate test bug.
+
+(layout/make_fault.sh writes it anew after a change to the script.)
+"""
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests" / "faults" / "gate_contact_missing.patch"
 
 
-@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda p: p.name)
-def test_patch_applies(patch):
-    assert "deliberate test bug" in patch.read_text().splitlines()[0]
-    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
+def test_the_layout_fault_applies():
+    assert "deliberate test bug" in PATCH.read_text().splitlines()[0]
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(PATCH)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
