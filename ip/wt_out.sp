@@ -6,8 +6,8 @@ xmp4c_1 vref pc o1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u p
 xmp4_2 o2 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmp4c_2 vref pc o2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* r2, 25 segments of rhigh from ve to vref
-* with r1 it puts the code-4 slope near zero and vref at 0.547 V at slow, -10 C, sized on the transistor core
+* r2, 26 segments of rhigh from ve to vref
+* with r1 it puts the flattest code at 4 at tt, slow and fast, and vref at 0.545 V at slow, -10 C
 xr2_1 ve r2_1 vss rhigh w=1u l=10u
 xr2_2 r2_1 r2_2 vss rhigh w=1u l=10u
 xr2_3 r2_2 r2_3 vss rhigh w=1u l=10u
@@ -32,7 +32,8 @@ xr2_21 r2_20 r2_21 vss rhigh w=1u l=10u
 xr2_22 r2_21 r2_22 vss rhigh w=1u l=10u
 xr2_23 r2_22 r2_23 vss rhigh w=1u l=10u
 xr2_24 r2_23 r2_24 vss rhigh w=1u l=10u
-xr2_25 r2_24 vref vss rhigh w=1u l=10u
+xr2_25 r2_24 r2_25 vss rhigh w=1u l=10u
+xr2_26 r2_25 vref vss rhigh w=1u l=10u
 
 * r1, 30 segments of rhigh from vref to vss
 xr1_1 vref r1_1 vss rhigh w=1u l=10u
