@@ -243,14 +243,20 @@ def row(name, region, items, gap=1.2):
 
 # -- the resistors: R1 (30), R2 (25) and R3 (8) interdigitated, symmetric about the middle segment,
 #    with two dummy segments at each end. Each resistor's segments run in series in the order placed.
-R = {"r1": units("xout.xr1_", 30), "r2": units("xout.xr2_", 25), "r3": units("xptat.xr3_", 8)}
-slots = [None] * 63
-slots[31] = "r2"
-left = {"r1": 15, "r2": 12, "r3": 4}
-for i in range(31):  # pairs (i, 62 - i), each to the resistor furthest behind its share
-    pick = max(left, key=lambda k: left[k] / {"r1": 15, "r2": 12, "r3": 4}[k])
+R = {"r1": like("xout.xr1"), "r2": like("xout.xr2"), "r3": like("xptat.xr3")}
+N_R = sum(len(v) for v in R.values())
+slots = [None] * N_R
+odd = [k for k in R if len(R[k]) % 2]
+if len(odd) > 1:
+    fail(f"{odd} have odd numbers of segments: no arrangement is symmetric about the middle")
+if odd:
+    slots[N_R // 2] = odd[0]
+share = {k: len(R[k]) // 2 for k in R}
+left = dict(share)
+for i in range(N_R // 2):  # pairs (i, N_R - 1 - i), each to the resistor furthest behind its share
+    pick = max(left, key=lambda k: left[k] / share[k] if share[k] else -1)
     left[pick] -= 1
-    slots[i] = slots[62 - i] = pick
+    slots[i] = slots[N_R - 1 - i] = pick
 res_items, count = [rdummy(), rdummy()], {k: 0 for k in R}
 for group in slots:
     item = Item(R[group][count[group]])
@@ -259,7 +265,7 @@ for group in slots:
     res_items.append(item)
 res_items += [rdummy(), rdummy()]
 for group in R:
-    assert centroid([(i, 0) for i, g in enumerate(slots) if g == group]) == (31.0, 0.0), group
+    assert centroid([(i, 0) for i, g in enumerate(slots) if g == group]) == ((N_R - 1) / 2, 0.0), group
 row("resistors", "n", res_items, gap=1.0)
 
 # -- MIM capacitors (compensation), side by side
