@@ -235,10 +235,17 @@ ROWS = []
 PLACED = set()
 
 
-def row(name, region, items, gap=1.2):
+def row(name, region, items, gap=1.2, widest=250.0):
+    """A row of items left to right; a longer one than `widest` um goes on in another row above it."""
+    part, width = [], 0.0
     for item in items:
         PLACED.add(item.name)
-    ROWS.append(dict(name=name, region=region, items=items, gap=gap))
+        if part and width + item.w > widest:
+            ROWS.append(dict(name=name, region=region, items=part, gap=gap))
+            part, width = [], 0.0
+        part.append(item)
+        width += item.w + gap
+    ROWS.append(dict(name=name, region=region, items=part, gap=gap))
 
 
 # -- the resistors: R1 (30), R2 (25) and R3 (8) interdigitated, symmetric about the middle segment,
