@@ -56,18 +56,20 @@ xmn2cc pg nc2 n2c vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 * level-shifted diode connection of mn1
 * mn1 alone in weak inversion has a vgs of only 80 to 155 mV, too little drain for the cascode and
 * under 4 ut at 90 C, so a follower from x1 drives ng and lets the cascode set the drain of mn1
-* the follower, four 1u/10u units in series with every gate on x1, carries a quarter of i1, set
-* by the unit diode below ng, and drops 0.37 V at tt (0.40 V at slow, 0.32 V at fast)
+* the follower, four 1u/10u units in series with every gate on x1, carries half of i1, set by the
+* two unit diodes below ng, and drops 0.44 V at tt (0.46 V at slow, 0.40 V at fast)
 xmf_1 vdd x1 f1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_2 f1 x1 f2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_3 f2 x1 f3 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_4 f3 x1 ng vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmfs ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmfs_1 ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmfs_2 ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* loop compensation, 2.4 pF of mim from x1 to vss
-* the cap lowers the dominant pole and leaves every operating point as it was. More current in the
-* follower would also raise the ng pole, but it shifts x1 and adds to the supply current.
-xcx1 x1 vss cap_cmim w=40u l=40u
+* follower loop compensation
+* the second diode doubles the follower current, which moves the pole at ng up, and 1.35 pF of mim
+* from x1 to vss lowers the dominant pole. A cap alone costs 0.7 dB of supply rejection at 100 kHz,
+* because it also slows the loop, and more current alone leaves under 60 degrees.
+xcx1 x1 vss cap_cmim w=30u l=30u
 
 * pmos mirror 1:1 with low-voltage cascodes
 * unit 8u/10u is 80 um2 for matching and runs in moderate inversion at i1
