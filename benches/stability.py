@@ -157,20 +157,24 @@ def open_loop(lines, subckt, net, source_ac, current_ac):
     return edited, moved
 
 
-def write_run(folder, run, lines, includes, probe, vdd, options):
+def write_run(folder, run, lines, includes, prefix, net, vdd, options):
     netlist = folder / f"loop_{run}.spice"
     netlist.write_text("\n".join(lines) + "\n")
 
+    driven = f"v({prefix}.{net})"
+    opened = f"v({prefix}.{net}_break)"
+    source = f"i(v.{prefix}.vstab)"
     if run == "v":
         figures = [
-            f"let ratio = -v({probe['net']})/v({probe['opened']})",
+            f"let ratio = -{driven}/{opened}",
             "let tv_re = real(ratio)",
             "let tv_im = imag(ratio)",
             "wrdata tv.txt tv_re tv_im",
         ]
     else:
+        # the unit current into x1 splits between the gates, through vstab, and the driver side
         figures = [
-            f"let into_gate = i({probe['source']})",
+            f"let into_gate = {source}",
             "let ratio = (1 - into_gate)/into_gate",
             "let ti_re = real(ratio)",
             "let ti_im = imag(ratio)",
@@ -187,7 +191,7 @@ def write_run(folder, run, lines, includes, probe, vdd, options):
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        f"save {probe['net_save']}",
+        f"save {driven} {opened} {source}",
         f"ac dec {POINTS_PER_DECADE} {FIRST_FREQ} {LAST_FREQ}",
         *figures,
         ".endc",
@@ -222,7 +226,8 @@ def main():
 
     # the levels above the blocks, unless the netlist under test brings its own
     under_test = logical_lines(Path(netlist).read_text())
-    subckts, _ = split_subckts(under_test)
+    own = split_subckts(under_test)[0]
+    subckts = dict(own)
     includes = []
     for level in ("wt_core", "waver_trim"):
         if level not in subckts:
@@ -232,27 +237,25 @@ def main():
     includes += [decoder, kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")]
 
     path, subckt, net = find_break(subckts)
-    if subckt not in split_subckts(under_test)[0]:
+    if subckt not in own:
         raise runlog.BenchError(f"{subckt} holds the follower but is not in the netlist under test")
     prefix = ".".join(["xdut", *path])
-    probe = {
-        "net": f"{prefix}.{net}",
-        "opened": f"{prefix}.{net}_break",
-        "source": f"v.{prefix}.vstab",
-    }
-    probe["net_save"] = f"v({probe['net']}) v({probe['opened']}) i({probe['source']})"
 
-    # loop opened in the copy only; the voltage run drives the 0 V source, the current run the break
+    # loop opened in the copy only
+    # the voltage run drives the 0 V source and the current run puts 1 A of AC into x1
     opened_v, moved = open_loop(under_test, subckt, net, 1, 0)
     opened_i, _ = open_loop(under_test, subckt, net, 0, 1)
     (folder / ".spiceinit").write_text(
         "".join(f"osdi '{kit_file('libs.tech', 'ngspice', 'osdi', name)}'\n" for name in OSDI)
     )
 
+    for name in ("tv.txt", "ti.txt"):
+        (folder / name).unlink(missing_ok=True)
     for attempt, options in enumerate(RETRY_OPTIONS):
         try:
             for run, lines in (("v", opened_v), ("i", opened_i)):
-                simulate(folder, write_run(folder, run, lines, includes, probe, vdd, options))
+                deck = write_run(folder, run, lines, includes, prefix, net, vdd, options)
+                simulate(folder, deck)
             break
         except runlog.BenchError as error:
             print(f"options {attempt} failed: {error}", file=sys.stderr)

@@ -6,8 +6,8 @@ from measure.errors import MeasureError, finite_vector, same_length
 from measure.wrdata import read_wrdata
 
 # Tv and Ti at the lowest frequency must both exceed this and lie this close to 0 degrees,
-# otherwise the injection is wired backwards or the loop is not closed at DC.
-# the follower loop has only about 19 dB at ff and 90 C, so the floor is 10 dB
+# otherwise the injection is wired backwards or the loop is not closed at DC. The floor is
+# low because the follower loop keeps only 18 to 30 dB at ff and 90 C.
 LOW_GAIN_MIN = 3.0
 LOW_PHASE_MAX_DEG = 30.0
 
