@@ -15,7 +15,7 @@ At 0.1 Hz Tv and Ti must both exceed 3 (9.5 dB) and lie within 30 degrees of 0, 
 Cause
 -----
 
-The pole at ng lies near 1 MHz, close to the crossover of the bare loop. In the first core at tt the phase of T stays near -130 degrees from 1 to 3 MHz, so lowering the crossover alone gains little until it falls well below the ng pole (57.8 degrees at tt with 0.6 pF at x1 and the crossover at 443 kHz).
+The pole at ng lies near 1 MHz, close to the crossover of the bare loop. In the first core at tt the phase of T stays near -130 degrees from 1 to 3 MHz, so lowering the crossover alone gains little until it falls well below the ng pole. With the follower stack, 0.6 pF from x1 to vss halved the crossover to 443 kHz at tt and raised the margin only from 54.6 to 57.8 degrees.
 
 Fix
 ---
