@@ -56,19 +56,22 @@ xmn2cc pg nc2 n2c vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 * level-shifted diode connection of mn1
 * mn1 alone in weak inversion has a vgs of only 80 to 155 mV, too little drain for the cascode and
 * under 4 ut at 90 C, so a follower from x1 drives ng and lets the cascode set the drain of mn1
-* the follower, four 1u/10u units in series with every gate on x1, carries half of i1, set by the
-* two unit diodes below ng, and drops 0.44 V at tt (0.46 V at slow, 0.40 V at fast)
+* the follower, four 1u/10u units in series with every gate on x1, drops 0.44 V at tt (0.46 V at
+* slow, 0.40 V at fast)
 xmf_1 vdd x1 f1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_2 f1 x1 f2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_3 f2 x1 f3 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_4 f3 x1 ng vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* two unit diodes below ng run the follower at i1/2, whose larger gate drive lifts x1 and keeps
+* the mn1 cascode 5.4 ut from its edge at 90 C
 xmfs_1 ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmfs_2 ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * follower loop compensation
-* the second diode doubles the follower current, which moves the pole at ng up, and 1.35 pF of mim
-* from x1 to vss lowers the dominant pole. A cap alone costs 0.7 dB of supply rejection at 100 kHz,
-* because it also slows the loop, and more current alone leaves under 60 degrees.
+* 1.35 pF of mim from x1 to vss lowers the dominant pole, and the follower current of the two
+* diodes holds the pole at ng up. A cap alone, with one diode, needed 2.4 pF and cost 0.7 dB of
+* supply rejection at 100 kHz because it also slows the loop, and the second diode alone leaves
+* under 60 degrees.
 xcx1 x1 vss cap_cmim w=30u l=30u
 
 * pmos mirror 1:1 with low-voltage cascodes
