@@ -57,7 +57,7 @@ xmn2cc pg nc2 n2c vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 * mn1 alone in weak inversion has a vgs of only 80 to 155 mV, too little drain for the cascode and
 * under 4 ut at 90 C, so a follower from x1 drives ng and lets the cascode set the drain of mn1
 * the follower, four 1u/10u units in series with every gate on x1, drops 0.44 V at tt (0.46 V at
-* slow, 0.40 V at fast)
+* slow, 0.41 V at fast)
 xmf_1 vdd x1 f1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_2 f1 x1 f2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmf_3 f2 x1 f3 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -69,9 +69,9 @@ xmfs_2 ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=1
 
 * follower loop compensation
 * 1.35 pF of mim from x1 to vss lowers the dominant pole, and the follower current of the two
-* diodes holds the pole at ng up. A cap alone, with one diode, needed 2.4 pF and cost 0.7 dB of
-* supply rejection at 100 kHz because it also slows the loop, and the second diode alone leaves
-* under 60 degrees.
+* diodes holds the pole at ng up. With one diode the loop needed 2.4 pF, which cost 0.8 dB of
+* supply rejection at 100 kHz because it slows the loop, and the two diodes alone leave under
+* 60 degrees.
 xcx1 x1 vss cap_cmim w=30u l=30u
 
 * pmos mirror 1:1 with low-voltage cascodes
