@@ -124,9 +124,9 @@ These faults appeared in simulation of the first circuits. Each has a note among
      - The node that drives the NMOS injector is driven from the sense node by an inverter, whose NMOS is fully on in a running core, so the node sits within microvolts of VSS.
      - line_reg at fast.
    * - 17
-     - The follower that closes MN1's diode makes a loop of about 48 dB, with its dominant pole at x1 and its second pole at ng. The first core had 50 degrees of phase margin at tt and 49 at sf, -10 C, and a 10 nA step into x1 overshot 34 %. The extracted core adds capacitance at ng.
+     - The follower that closes MN1's diode makes a loop of about 48 dB, with its dominant pole at x1 and its second pole at ng. The first follower had 49 degrees of phase margin at tt and 48 at sf, -10 C, and a 10 nA step into x1 overshot 33 %. The extracted core adds capacitance at ng.
      - serious (stability)
-     - A second diode below ng doubles the follower current and 1.35 pF of cap_cmim from x1 to vss lowers the dominant pole. The follower is a stack of four 10 um units.
+     - 1.35 pF of cap_cmim from x1 to vss lowers the dominant pole, and the two diodes below ng, which run the follower at half of I1, keep the pole at ng high. The follower is a stack of four 10 um units.
      - stability bench, locked row stability at 45 degrees and the own row stability_margin at 60 degrees, every corner.
 
 The changes of cases 14 to 17 alter the architecture (a follower in wt_ptat and its compensation, a second cascode and the nc2 port). They have not yet had the independent reading that the plan had, and that review stands in the pending list.
