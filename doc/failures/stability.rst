@@ -22,7 +22,7 @@ Fix
 
 The follower is now a series stack of four 1u/10u units, because the kit's MOS models are fitted for lengths up to 10 um. 1.35 pF of cap_cmim (30u by 30u) from x1 to vss lowers the dominant pole. The two diodes below ng run the follower at half of I1, which keeps the pole at ng high.
 
-The candidates were compared by the stability bench and the psrr deck, run outside sign-off with corner headers written for the purpose. The column for extraction adds a plain 1 pF capacitor from ng to vss in the run only.
+The candidates were compared by the stability bench and the psrr deck, run outside sign-off with corner headers written for the purpose, before R2 was made one segment longer. The column for extraction adds a plain 1 pF capacitor from ng to vss in the run only.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +91,7 @@ Figures of the schematic from `signoff sim signoff/waver_trim.toml stability --c
      - 49.8 to 50.0
      - 194 to 198
 
-At tt the first operating point failed with the base options and the run with pivrel=1e-5 converged (solver_retry = 1).
-
-The crossings were run through the same bench outside sign-off, with corner headers written for the purpose. Passives are typical unless named.
+The crossings were run through the same bench outside sign-off, with corner headers written for the purpose, before R2 was made one segment longer (which left the figures at tt, slow and fast unchanged). Passives are typical unless named.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +141,7 @@ The crossings were run through the same bench outside sign-off, with corner head
      - 1.2
      - 78.8
 
-A transient deck written for the purpose put a 10 nA step into x1 at tt and ran for 300 us. With two diodes and no capacitor, x1 reached its final value within 0.3 us and fell back to 70 % of it before it settled. With the compensation x1 rises to its final value with no overshoot and no fall.
+A transient deck written for the purpose, run before the change of R2, put a 10 nA step into x1 at tt for 300 us. With two diodes and no capacitor, x1 reached its final value within 0.3 us and fell back to 70 % of it before it settled. With the compensation x1 rises to its final value with no overshoot and no fall.
 
 The other rows after the change, from `signoff sim signoff/waver_trim.toml BENCH --corner C --samples 0` on the schematic, are below.
 
@@ -155,9 +153,9 @@ The other rows after the change, from `signoff sim signoff/waver_trim.toml BENCH
      - slow
      - fast
    * - VREF, code 4 (V)
-     - 0.5477
-     - 0.5478
-     - 0.5470
+     - 0.5455
+     - 0.5448
+     - 0.5463
    * - supply current (uA)
      - 3.65
      - 2.38
@@ -167,26 +165,26 @@ The other rows after the change, from `signoff sim signoff/waver_trim.toml BENCH
      - 10.4
      - 5.4
    * - line regulation at 27 C, codes 0, 4 and 7 (ppm/V)
-     - 387, 307, 52
-     - 259, 291, 100
-     - 752, 366, 75
+     - 402, 314, 55
+     - 265, 291, 108
+     - 778, 372, 74
    * - worst line regulation at 90 C (ppm/V)
-     - 636
-     - 441
-     - 1483
+     - 633
+     - 452
+     - 1520
    * - settling at -10 and 90 C, 1.08 V (us)
-     - 58.2 and 65.0
-     - 63.4 and 70.8
-     - 53.7 and 59.6
+     - 58.4 and 65.2
+     - 63.6 and 71.0
+     - 53.9 and 59.8
    * - TC after the two-temperature trim (ppm/C)
-     - 6.6
-     - 7.4
-     - 7.8
+     - 6.2
+     - 10.4
+     - 7.3
    * - PSRR at 100 kHz (dB)
-     - 41.5
-     - 39.2
-     - 42.9
+     - 41.4
+     - 39.1
+     - 42.7
 
-The stretch PSRR row misses 40 dB at slow with and without this change (39.4 dB with the previous wt_ptat in the psrr deck above). The line bench at slow, -10 C fails its operating point with and without this change, so line_reg_ends has no value there. The startup bench at slow over 40 mismatch samples started every sample, with VREF from 0.5420 to 0.5534 V and settling at -10 C from 63.1 to 64.0 us.
+Two rows miss with and without this change. The stretch PSRR row misses 40 dB at slow (39.4 dB with the previous wt_ptat in the comparison above). The own row line_reg_ends misses 1500 ppm/V at fast, 90 C, code 0 (1551 ppm/V with the previous wt_ptat in the same line run), and the line bench at slow, -10 C fails its operating point, so that row has no value there. The startup bench at slow over 40 mismatch samples started every sample, with VREF from 0.5388 to 0.5502 V and settling at -10 C from 63.2 to 64.2 us.
 
 The own row stability_margin holds the margin to 60 degrees at every corner. It stands in the pending list until the bench has run on the extracted core.
