@@ -371,8 +371,12 @@ seen = {}
 for i, r in enumerate(ROWS):
     for net, *_, up in terminals(r):
         seen.setdefault(net, set()).add((i, up))
-TRUNK = sorted(n for n, where in seen.items() if len(where) > 1 or n in PORTS)
-TRUNK_X = {n: X0 - 4.0 - k * 1.0 for k, n in enumerate(TRUNK)}
+# Trunks beside the rows: the quiet nets nearest, then vss as a shield and an empty place, and the nets that
+# follow the supply (pc, pg, vdd) furthest out, so that no long trunk of vref, ve or x1 runs beside them.
+NOISY = ["pc", "pg", "vdd"]
+TRUNK = sorted(n for n, where in seen.items() if (len(where) > 1 or n in PORTS) and n not in NOISY + ["vss"])
+TRUNK += ["vss", None] + NOISY
+TRUNK_X = {n: X0 - 4.0 - k * 1.0 for k, n in enumerate(TRUNK) if n}
 
 
 def assign(terms, up):
@@ -430,8 +434,8 @@ for reg, (y1, y2) in region_y.items():
     y1, y2 = y1 - 1.2, y2 + 1.2
     for box in ((x1, y1, x2, y1 + 0.6), (x1, y2 - 0.6, x2, y2), (x1, y1, x1 + 0.6, y2), (x2 - 0.6, y1, x2, y2)):
         tap(*box, reg == "n")
-    if reg == "p":
-        rect("nwell", x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+    if reg == "p":  # the NWell reaches under the trunks too, where it shields them from the substrate
+        rect("nwell", min(TRUNK_X.values()) - 1.5, y1 - 0.6, x2 + 0.6, y2 + 0.6)
 
 # trunks, and the ports labelled on them
 for net, ys in trunk_ys.items():
@@ -453,4 +457,4 @@ print("resistors (1 2 3 for R1 R2 R3, d dummy): dd" + "".join(g[1] for g in slot
 print("MN array (a MN1, b MN2, d dummy): " + " / ".join(
     "d" + "".join("a" if (r, c) in MN else "b" for c in range(9)) + "d" for r in range(4)))
 print(f"wrote {OUT}: {len(DEV)} devices, {sum(len(r['items']) for r in ROWS) - len(DEV)} dummies, "
-      f"{len(TRUNK)} trunks, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+      f"{len(TRUNK_X)} trunks, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
