@@ -338,12 +338,13 @@ for r in range(4):
         items.append(dummy("pmos", "8u", "10u") if g == "fill" else Item(next(taken[g])))
     row(f"pg{r}", "p", items + [dummy("pmos", "8u", "10u")])
 
-# -- the trim units' switches and dumps: every other device of wt_tca, NMOS and PMOS in a row each
-for kind, region in (("nmos", "n"), ("pmos", "p")):
-    rest = sorted((k for k in DEV if k.startswith("xtca.") and k not in PLACED and DEV[k][0] == f"sg13_lv_{kind}"),
+# -- the trim units' switches and dumps: every other device of wt_tca, in a row for each kind
+for model, region in (("sg13_lv_nmos", "n"), ("sg13_lv_pmos", "p"), ("rhigh", "n")):
+    rest = sorted((k for k in DEV if k.startswith("xtca.") and k not in PLACED and DEV[k][0] == model),
                   key=lambda k: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", k)])
     if rest:
-        row(f"tca_{kind}", region, [Item(n) for n in rest])
+        ends = [rdummy(), rdummy()] if model == "rhigh" else []
+        row(f"tca_{model}", region, ends + [Item(n) for n in rest] + ends)
 ROWS.sort(key=lambda r: r["region"])  # the NMOS region below, the PMOS region above
 
 missing = sorted(set(DEV) - PLACED)
