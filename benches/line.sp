@@ -28,6 +28,10 @@ rcode7 hi7 code7 1k
 xdut7 vdd 0 vref7 rst_n7 code7 code7 code7 waver_trim
 xload7 vref7 0 cap_cmim w=36.5u l=36.5u
 
+* the npn13G2 at -10 C, res and hbt wcs, stalls the solver near 20 mV of supply with the
+* default gmin, and a tenth of it converges
+.option gmin=1e-13
+
 .control
 set num_threads=1
 set wr_vecnames
