@@ -12,7 +12,13 @@ sys.path.insert(0, str(ROOT))
 import runlog  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.boxtc import box_tc_ppm  # noqa: E402
-from measure.trimpick import CODES, best_code, steps_ok, two_temperature_pick  # noqa: E402
+from measure.trimpick import (  # noqa: E402
+    CODES,
+    add_sub_steps,
+    best_code,
+    steps_ok,
+    two_temperature_pick,
+)
 from measure.wrdata import read_wrdata  # noqa: E402
 
 T_COLD = -10.0
@@ -152,6 +158,7 @@ def main():
     picked = two_temperature_pick(CODES, cold, hot)
     best = best_code(CODES, tc)
     rising, steps = steps_ok(CODES, at_ref)
+    step_add, step_sub = add_sub_steps(CODES, at_ref)
 
     print(f"tc_ppm = {tc[picked]:.2f}")
     print(f"tc_pass = {int(tc[picked] <= args.tc_max)}")
@@ -162,6 +169,8 @@ def main():
     print(f"steps_ok = {int(rising)}")
     print(f"step_min_mv = {min(steps) * 1e3:.3f}")
     print(f"step_max_mv = {max(steps) * 1e3:.3f}")
+    print(f"step_add_mv = {step_add * 1e3:.3f}")
+    print(f"step_sub_mv = {step_sub * 1e3:.3f}")
     print(f"tc_code4_ppm = {tc[4]:.2f}")
     print(f"solver_retry = {attempt}")
 

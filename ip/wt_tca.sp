@@ -1,4 +1,4 @@
-.subckt wt_tca vdd vss pg pc ng vref add_n0 add_n1 add_n2 sub0 sub1 sub2 sub3
+.subckt wt_tca vdd vss pg pc ng nc vref add_n0 add_n1 add_n2 sub0 sub1 sub2 sub3
 
 * add unit 0
 * 16 pmos units in series give i1/16, the step
@@ -19,11 +19,10 @@ xmpa0_14 a0_14 pg a0_13 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16
 xmpa0_15 a0_15 pg a0_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa0_16 a0_16 pg a0_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa0c aout0 pc a0_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* the step is steered, never cut off, so an off switch has 0.65 V of reverse gate drive and its leakage into vref stays at junction level
-* small switch, its resistance sits in series with a current source
-xmsa0 vref add_n0 aout0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-* long dump keeps its leakage out of the step when on
-xmda0 aout0 add_n0 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* minimum switches, because their channel and overlap charge lands on vref at every code change,
+* and a steered step never needs more than a few ut across them
+xmsa0 vref add_n0 aout0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmda0 adump add_n0 aout0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * add unit 1
 xmpa1_1 a1_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -43,8 +42,8 @@ xmpa1_14 a1_14 pg a1_13 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16
 xmpa1_15 a1_15 pg a1_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa1_16 a1_16 pg a1_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa1c aout1 pc a1_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmsa1 vref add_n1 aout1 vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmda1 aout1 add_n1 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmsa1 vref add_n1 aout1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmda1 adump add_n1 aout1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * add unit 2
 xmpa2_1 a2_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -64,8 +63,8 @@ xmpa2_14 a2_14 pg a2_13 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16
 xmpa2_15 a2_15 pg a2_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa2_16 a2_16 pg a2_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa2c aout2 pc a2_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmsa2 vref add_n2 aout2 vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmda2 aout2 add_n2 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmsa2 vref add_n2 aout2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmda2 adump add_n2 aout2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * subtract unit 0
 * one nmos unit on ng carries i1/4, so 4 in series give i1/16
@@ -73,32 +72,55 @@ xmnb0_1 b0_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u p
 xmnb0_2 b0_2 ng b0_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb0_3 b0_3 ng b0_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb0_4 bout0 ng b0_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* steered to a pmos dump at vdd when off, as the add units are steered to vss
-xmss0 vref sub0 bout0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmds0 bout0 sub0 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmss0 vref sub0 bout0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmds0 sdump sub0 bout0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * subtract unit 1
 xmnb1_1 b1_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb1_2 b1_2 ng b1_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb1_3 b1_3 ng b1_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb1_4 bout1 ng b1_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmss1 vref sub1 bout1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmds1 bout1 sub1 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmss1 vref sub1 bout1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmds1 sdump sub1 bout1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * subtract unit 2
 xmnb2_1 b2_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb2_2 b2_2 ng b2_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb2_3 b2_3 ng b2_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb2_4 bout2 ng b2_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmss2 vref sub2 bout2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmds2 bout2 sub2 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmss2 vref sub2 bout2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmds2 sdump sub2 bout2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * subtract unit 3
 xmnb3_1 b3_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb3_2 b3_2 ng b3_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb3_3 b3_3 ng b3_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmnb3_4 bout3 ng b3_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmss3 vref sub3 bout3 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmds3 bout3 sub3 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmss3 vref sub3 bout3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmds3 sdump sub3 bout3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* add dump node
+* a replica of the dumps, gate at vdd, feeds adump from i1, so adump never rises above the point where
+* a dump still carries a step (1.08 V, slow, -10 C). two nmos units under a cascode sink i1/2 and keep that
+* replica on. where vdd leaves room, the diode stack clamps adump near vref, below the add cascodes' edge.
+xmqa qa_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmqac qa pc qa_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmra qa vdd adump vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmka_1 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmka_2 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmkac adump nc ka vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+* a unit diode under a 1u/30u stack sits 0.55 to 0.62 V at typical with little drift over temperature
+xmca ca ca vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmcl_1 cl_1 adump ca vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmcl_2 cl_2 adump cl_1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmcl_3 adump adump cl_2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* subtract dump node
+* i1/2 into a replica of the pmos dumps with its gate at vss, so sdump sits where a dump carries
+* four or more steps, below vref at every corner
+xmqs_1 qs_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmqs_2 qs_2 pg qs_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmqsc sdump pc qs_2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmrs vss vss sdump vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 .ends wt_tca

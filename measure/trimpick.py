@@ -65,3 +65,20 @@ def steps_ok(codes, vref_27, expected=CODES):
     order = np.argsort(codes)
     steps = [float(step) for step in np.diff(volts[order])]
     return all(step > 0 for step in steps), steps
+
+
+def add_sub_steps(codes, vref_27, expected=CODES):
+    """Mean add step of the codes above the middle code and mean subtract step of those below.
+
+    Each code k is compared with the middle code and divided by k - 4, so
+    both steps are positive when vref rises with the code.
+    """
+    codes = np.asarray(_codes(codes, expected))
+    volts = finite_vector("vref_27", vref_27)
+    same_length(codes=codes, vref_27=volts)
+    if MID_CODE not in codes or codes.min() >= MID_CODE or codes.max() <= MID_CODE:
+        raise MeasureError(f"codes must hold {MID_CODE} and codes on both sides of it")
+    others = codes != MID_CODE
+    per_code = (volts[others] - volts[~others][0]) / (codes[others] - MID_CODE)
+    above = codes[others] > MID_CODE
+    return float(per_code[above].mean()), float(per_code[~above].mean())

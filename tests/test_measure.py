@@ -11,7 +11,7 @@ from measure import MeasureError  # noqa: E402
 from measure.boxtc import box_tc_ppm  # noqa: E402
 from measure.linereg import line_reg_ppm_per_v  # noqa: E402
 from measure.settle import settle_us, started, startup_figures  # noqa: E402
-from measure.trimpick import best_code, steps_ok, two_temperature_pick  # noqa: E402
+from measure.trimpick import add_sub_steps, best_code, steps_ok, two_temperature_pick  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -232,3 +232,42 @@ def test_pick_rejects_bad_values():
         two_temperature_pick(CODES, [0.55] * 8, [0.55] * 7)
     with pytest.raises(MeasureError):
         best_code(CODES, [1.0] * 7 + [np.nan])
+
+
+def test_add_and_subtract_steps_apart():
+    # 7 mV add steps above code 4, 6 mV subtract steps below it
+    vref = [0.55 + (k - 4) * (7e-3 if k > 4 else 6e-3) for k in range(8)]
+    add, sub = add_sub_steps(list(range(8)), vref)
+    assert add == pytest.approx(7e-3, rel=1e-9)
+    assert sub == pytest.approx(6e-3, rel=1e-9)
+
+
+def test_add_and_subtract_steps_in_any_order_and_sign():
+    vref = [0.55 + (k - 4) * (7e-3 if k > 4 else 6e-3) for k in range(8)]
+    order = [3, 7, 0, 4, 6, 1, 5, 2]
+    add, sub = add_sub_steps(order, [vref[k] for k in order])
+    assert (add, sub) == (pytest.approx(7e-3), pytest.approx(6e-3))
+    falling = [0.55 - (k - 4) * 5e-3 for k in range(8)]
+    add, sub = add_sub_steps(list(range(8)), falling)
+    assert (add, sub) == (pytest.approx(-5e-3), pytest.approx(-5e-3))
+
+
+def test_add_and_subtract_steps_take_the_mean():
+    # steps of 6, 7 and 8 mV above code 4 average (6 + 7 + 8) / 3 per step of code
+    vref = [0.5, 0.51, 0.52, 0.53, 0.55, 0.556, 0.564, 0.574]
+    add, _ = add_sub_steps(list(range(8)), vref)
+    assert add == pytest.approx((6e-3 + 7e-3 + 8e-3) / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "codes, vref",
+    [
+        (list(range(7)), [0.55] * 7),
+        (list(range(8)), [0.55] * 7),
+        (list(range(8)), [0.55, np.nan, 0.55, 0.55, 0.55, 0.55, 0.55, 0.55]),
+        ([0, 1, 2, 3, 3, 5, 6, 7], [0.55] * 8),
+    ],
+)
+def test_add_and_subtract_steps_reject_bad_input(codes, vref):
+    with pytest.raises(MeasureError):
+        add_sub_steps(codes, vref)
