@@ -19,8 +19,7 @@ xmpa0_14 a0_14 pg a0_13 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16
 xmpa0_15 a0_15 pg a0_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa0_16 a0_16 pg a0_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpa0c aout0 pc a0_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* minimum switches, because their channel and overlap charge lands on vref at every code change,
-* and a steered step never needs more than a few ut across them
+* minimum switches and dumps, because their channel and overlap charge reaches vref at each code change
 xmsa0 vref add_n0 aout0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xmda0 adump add_n0 aout0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
@@ -100,24 +99,26 @@ xmss3 vref sub3 bout3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.
 xmds3 sdump sub3 bout3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * add dump node
-* a replica of the dumps, gate at vdd, feeds adump from i1, so adump never rises above the point where
-* a dump still carries a step (1.08 V, slow, -10 C). two nmos units under a cascode sink i1/2 and keep that
-* replica on. where vdd leaves room, the diode stack clamps adump near vref, below the add cascodes' edge.
+* adump sits at vdd less the vgs of a replica of the dumps carrying several steps, so a dump always
+* carries its step, also at 1.08 V, slow, -10 C. where the supply leaves more room, the diode stack
+* clamps adump near vref and below the edge of the add cascodes.
+* one unit gives i1, more than the sink, and the clamp takes the rest
 xmqa qa_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmqac qa pc qa_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmra qa vdd adump vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xmka_1 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmka_2 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* the cascode keeps adump, which follows vdd at slow, off ng
 xmkac adump nc ka vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-* a unit diode under a 1u/30u stack sits 0.55 to 0.62 V at typical with little drift over temperature
+* a unit diode under a 1u/30u stack holds 0.55 to 0.62 V at typical, nearly flat over temperature
 xmca ca ca vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmcl_1 cl_1 adump ca vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmcl_2 cl_2 adump cl_1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmcl_3 adump adump cl_2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * subtract dump node
-* i1/2 into a replica of the pmos dumps with its gate at vss, so sdump sits where a dump carries
-* four or more steps, below vref at every corner
+* i1/2 into a replica of the pmos dumps with its gate at vss, so sdump (0.42 to 0.58 V) sits where
+* a dump with its gate low carries four or more steps
 xmqs_1 qs_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmqs_2 qs_2 pg qs_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmqsc sdump pc qs_2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
