@@ -99,22 +99,18 @@ xmss3 vref sub3 bout3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.
 xmds3 sdump sub3 bout3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * add dump node
-* adump sits at vdd less the vgs of a replica of the dumps carrying several steps, so a dump always
-* carries its step, also at 1.08 V, slow, -10 C. where the supply leaves more room, the diode stack
-* clamps adump near vref and below the edge of the add cascodes.
-* one unit gives i1, more than the sink, and the clamp takes the rest
-xmqa qa_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmqac qa pc qa_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmra qa vdd adump vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* adump sits a replica's vgs below vdd, so a dump with its gate high always carries its step, also at
+* 1.08 V, slow, -10 C. two dumps in series make the replica weaker than a dump and keep adump below the
+* edge of the add cascodes at 1.32 V, fast, where a cascode in triode would kick pc and vref.
+xmra_1 vdd vdd ra vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmra_2 ra vdd adump vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* i1 out of adump, so the replica carries 13 to 16 steps
 xmka_1 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmka_2 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* the cascode keeps adump, which follows vdd at slow, off ng
+xmka_3 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmka_4 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* the cascode keeps adump, which follows vdd, off ng
 xmkac adump nc ka vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-* a unit diode under a 1u/30u stack holds 0.55 to 0.62 V at typical, nearly flat over temperature
-xmca ca ca vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmcl_1 cl_1 adump ca vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmcl_2 cl_2 adump cl_1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmcl_3 adump adump cl_2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * subtract dump node
 * i1/2 into a replica of the pmos dumps with its gate at vss, so sdump (0.42 to 0.58 V) sits where
