@@ -114,10 +114,10 @@ xmkac adump nc ka vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.7u pd=
 
 * subtract dump node
 * i1/2 into a replica of the pmos dumps with its gate at vss, so sdump (0.42 to 0.58 V) sits where
-* a dump with its gate low carries four or more steps
+* a dump with its gate low carries four or more steps. the source has no cascode, because with one the
+* operating point at code 7 did not converge from scratch at typical, -10 C.
 xmqs_1 qs_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmqs_2 qs_2 pg qs_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmqsc sdump pc qs_2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmqs_2 sdump pg qs_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmrs vss vss sdump vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 .ends wt_tca
