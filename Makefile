@@ -1,5 +1,5 @@
 CONFIG := signoff/waver_trim.toml
-TYPICAL_BENCHES := op line startup trim psrr
+TYPICAL_BENCHES := op line startup trim psrr codestep
 
 export PDK := ihp-sg13g2
 

@@ -123,5 +123,10 @@ These faults appeared in simulation of the first circuits. Each has a note among
      - fatal (line_reg)
      - The node that drives the NMOS injector is driven from the sense node by an inverter, whose NMOS is fully on in a running core, so the node sits within microvolts of VSS.
      - line_reg at fast.
+   * - 17
+     - A code change with rst_n high moved the dump nodes of the trim units between a rail and VREF, and the long dumps coupled the gate edges onto them. VREF rose 57 mV before falling 25 mV from code 4 to 0, and fell 20 mV before rising 19 mV from code 4 to 7, at typical. The add dump also leaked 3 % of the step at fast, 90 C.
+     - minor (product function)
+     - Minimum switches and dumps, and dump nodes held one replica VGS from a rail (adump below VDD, sdump above VSS) with currents from I1. This adds the nc port to wt_tca.
+     - codestep bench, code_kick and code_settle at every corner.
 
-The changes of cases 14 to 16 alter the architecture (a follower in wt_ptat, a second cascode and the nc2 port). They have not yet had the independent reading that the plan had, and that review stands in the pending list.
+The changes of cases 14 to 17 alter the architecture (a follower in wt_ptat, a second cascode and the nc2 port, the dump nodes of wt_tca and its nc port). They have not yet had the independent reading that the plan had, and that review stands in the pending list.

@@ -28,8 +28,9 @@ def codes_of(bits, threshold):
 def code_changes(t_s, code, merge_s=100e-9):
     """List of (time, old code, new code) for every change of code.
 
-    The time is that of the first sample with the new code. Bits that switch together cross the threshold a sample or two apart, so
-    changes closer than merge_s are taken as one change.
+    The time is that of the first sample with the new code. Bits that switch
+    together cross the threshold a sample or two apart, so changes closer
+    than merge_s are taken as one change.
     """
     time = finite_vector("t_s", t_s, minimum=2)
     code = np.asarray(code)

@@ -156,5 +156,8 @@ def test_edge_outside_the_record_fails():
 def test_garbled_record_fails():
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "codestep_garbled.txt")
-    with pytest.raises(MeasureError):
-        read_wrdata(CASES / "codestep_missing.txt")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        read_wrdata(tmp_path / "codestep.txt")

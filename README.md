@@ -55,6 +55,7 @@ At the typical corner alone, `make` prints the following (nominal sample, schema
 | TC at code 4, and after the two-temperature trim (code 5) | 21.2 and 14.2 ppm/C |
 | trim step at 27 C | 6.1 to 6.4 mV |
 | PSRR at 100 kHz, 2 pF | 43.8 dB |
+| kick and settling to 0.1 % after a code change, codes 4, 0 and 7 | 0.45 mV and 1.77 us |
 
 Rows not met or not built yet are listed in signoff/pending with their reasons.
 
@@ -76,7 +77,7 @@ make test   # unit tests, then signoff run signoff/waver_trim.toml
 | ip/ | one SPICE subcircuit per block, wt_core.sp and waver_trim.sp |
 | logic/ | wt_decoder.sv, its synthesis script and the SPICE writer for its netlist |
 | benches/ | ngspice decks and command benches |
-| measure/ | box TC, line regulation, settling, two-temperature trim |
+| measure/ | box TC, line regulation, settling, code-change kick, two-temperature trim |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending list |
 | tests/ | unit tests, cases/, faults/ |
 | doc/ | design review table, design failures, trim step, CPU time |
