@@ -29,8 +29,9 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # a few mismatch samples fail the operating point from scratch with the base options, through
 # gmin and source stepping to a transient op that also fails, and converge with another pivot
-# threshold or a 1e15 ohm shunt on every node, so such a sample is run again with the next set
-RETRY_OPTIONS = ("", "pivrel=1e-5", "rshunt=1e15")
+# threshold, a 1e15 ohm shunt on every node, or a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of
+# a step), so such a sample is run again with the next set
+RETRY_OPTIONS = ("", "pivrel=1e-5", "rshunt=1e15", "gmin=1e-11")
 
 DUT = """
 vdd vdd 0 {vdd}
