@@ -123,10 +123,58 @@ These faults appeared in simulation of the first circuits. Each has a note among
      - fatal (line_reg)
      - The node that drives the NMOS injector is driven from the sense node by an inverter, whose NMOS is fully on in a running core, so the node sits within microvolts of VSS.
      - line_reg at fast.
-   * - 17
-     - The follower that closes MN1's diode makes a loop of about 48 dB, with its dominant pole at x1 and its second pole at ng. The first follower had 49 degrees of phase margin at tt and 48 at sf, -10 C, and a 10 nA step into x1 overshot 33 %. The extracted core adds capacitance at ng.
-     - serious (stability)
-     - 1.35 pF of cap_cmim from x1 to vss lowers the dominant pole, and the two diodes below ng, which run the follower at half of I1, keep the pole at ng high. The follower is a stack of four 10 um units.
-     - stability bench, locked row stability at 45 degrees and the own row stability_margin at 60 degrees, every corner.
 
-The changes of cases 14 to 17 alter the architecture (a follower in wt_ptat and its compensation, a second cascode and the nc2 port). They have not yet had the independent reading that the plan had, and that review stands in the pending list.
+Review of the first circuit
+---------------------------
+
+The whole circuit as transistors was read once it met every binding row that had a bench, by a reader with no part in its design who had the specification, the plan and the netlists, and who simulated the schematic with separate decks. The reading covered the changes of cases 14 to 16 as well. Its figures are from those decks, nominal sample unless a spread is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - The follower that closes MN1's diode makes a loop of about 48 dB, with its dominant pole at x1 and its second pole at ng. Double injection at the follower's gate gave 47.5 to 48.3 degrees of phase margin at slow over 20 samples, 49 at sf, -10 C, and 50 at tt. A 10 nA step into x1 overshot 34 % and rang twice. The extracted core adds capacitance at ng.
+     - serious (stability not shown)
+     - 1.35 pF of cap_cmim from x1 to vss lowers the dominant pole, and two unit diodes below ng run the follower at half of I1, which keeps the pole at ng high. See the Stability design failure note.
+     - stability bench on the schematic and the extracted core, the locked row stability (45 degrees) and the own row stability_margin (60 degrees) at every corner. tests/test_loopgain.py checks the margin arithmetic on loops with a known margin.
+   * - 18
+     - Line regulation at code 0 was 807 ppm/V at fast, 27 C, and at 90 C it reached 3200 ppm/V at fast, code 4, and 3618 at code 0. The start-up injectors were not the cause.
+     - serious (a hot ADC reference)
+     - The nc bias rose with temperature and left the second MN2 cascode in triode at 90 C and 1.08 V, and the gate current of the subtract switches flowed into vref. The nc2 diode is now two wide units in weak inversion and the switches are minimum size. See the design failure note on line regulation at 90 C.
+     - line bench at codes 0, 4 and 7, the locked row line_reg at 27 C and the own row line_reg_ends at -10 and 90 C, every corner.
+   * - 19
+     - VREF peaked at 0.752 V at power-up with tt MOS, res wcs, -10 C (37 % over its final value), and at 0.677 V at fast, 1.32 V, -10 C.
+     - minor
+     - The pg injector has a quarter of its old gate area, whose channel charge kicked pg below its running value as the core started. See the design failure note on overshoot at power-up.
+     - startup bench prints peak_v and overshoot_pct. Own row startup_peak, at most 10 %, every corner at -10 and 90 C.
+   * - 20
+     - A code change with rst_n high kicked VREF 38 to 75 mV above its old value from code 4 to 0, and 31 to 51 mV under its final value from 4 to 7, because the dump nodes swung between a rail and VREF.
+     - minor
+     - Minimum switches and dumps, and dump nodes held one replica gate drive from a rail (adump below VDD, sdump above VSS) by currents taken from I1. This adds the nc port to wt_tca. See the design failure note on the code-change kick.
+     - codestep bench through the register's 1 kohm with 2 ns edges. Own rows code_kick (2 mV) and code_settle (10 us) at every corner.
+   * - 21
+     - xmf (40 um), xmnd (120 um), xmpd (35 um), the start-up sink (50 um) and its injector (200 um) were longer than the 10 um up to which the kit's MOS models are fitted.
+     - minor
+     - Each is a series stack of units no longer than 10 um. The bias was sized again on the stacks (case 18).
+     - tests/test_netlists.py fails on any MOS of ip/ longer than 10 um. Every row was run again after the change.
+   * - 22
+     - No bench printed the drain margins of xmn2cc (pg - n2c), of the MN1 cascode (x1 - d1) or of the nc2 stack (vdd - nc2).
+     - minor
+     - The op bench prints them in units of UT at the run's temperature.
+     - Own rows cascode_mn2cc, cascode_mn1c and cascode_nc2, at least 4 UT at every corner, -10 and 90 C.
+   * - 23
+     - With a unit on, the add units' NMOS dumps could leak a few percent of the step at fast, 90 C, and the add steps were 4 to 7 % larger than the subtract steps.
+     - minor
+     - The old dump leaked 1.59 nA (2.9 % of the step) at fast, 90 C, and the new one 0.07 fA. The leak made the add step smaller, so it was not the cause of the difference, which comes from the PMOS add chain against the NMOS subtract chain (8 to 11 % at fast, 90 C). The two-temperature pick works on the measured codes, so unequal steps move the chosen code but not the TC of the code that is kept.
+     - trim bench prints step_add_mv and step_sub_mv at every corner and sample.
+   * - 24
+     - The schematics carried junction areas but no estimated wire loads.
+     - minor (specification rule)
+     - Plain capacitors marked as wiring estimates on the nets of waver_trim between blocks (pg, ng and the decoder's outputs) and inside wt_startup, sized at 0.08 fF/um from an estimated length. The drawn core carries its own extracted capacitance.
+     - Every row on the schematic, and every row of waver_trim on the extracted core.
