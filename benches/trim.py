@@ -13,7 +13,13 @@ sys.path.insert(0, str(ROOT))
 import runlog  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.boxtc import box_tc_ppm  # noqa: E402
-from measure.trimpick import CODES, best_code, steps_ok, two_temperature_pick  # noqa: E402
+from measure.trimpick import (  # noqa: E402
+    CODES,
+    add_sub_steps,
+    best_code,
+    steps_ok,
+    two_temperature_pick,
+)
 from measure.wrdata import read_wrdata  # noqa: E402
 
 T_COLD = -10.0
@@ -24,8 +30,9 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # a few mismatch samples fail the operating point from scratch with the base options, through
 # gmin and source stepping to a transient op that also fails, and converge with another pivot
-# threshold or a 1e15 ohm shunt on every node, so such a sample is run again with the next set
-RETRY_OPTIONS = ("", "pivrel=1e-5", "rshunt=1e15")
+# threshold, a 1e15 ohm shunt on every node, or a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of
+# a step), so such a sample is run again with the next set
+RETRY_OPTIONS = ("", "pivrel=1e-5", "rshunt=1e15", "gmin=1e-11")
 
 DUT = """
 vdd vdd 0 {vdd}
@@ -155,6 +162,7 @@ def main():
     picked = two_temperature_pick(CODES, cold, hot)
     best = best_code(CODES, tc)
     rising, steps = steps_ok(CODES, at_ref)
+    step_add, step_sub = add_sub_steps(CODES, at_ref)
 
     print(f"tc_ppm = {tc[picked]:.2f}")
     print(f"tc_pass = {int(tc[picked] <= args.tc_max)}")
@@ -165,6 +173,8 @@ def main():
     print(f"steps_ok = {int(rising)}")
     print(f"step_min_mv = {min(steps) * 1e3:.3f}")
     print(f"step_max_mv = {max(steps) * 1e3:.3f}")
+    print(f"step_add_mv = {step_add * 1e3:.3f}")
+    print(f"step_sub_mv = {step_sub * 1e3:.3f}")
     print(f"tc_code4_ppm = {tc[4]:.2f}")
     print(f"solver_retry = {attempt}")
 
