@@ -157,8 +157,13 @@ class Item:
             w, l = um(params["w"]), um(params["l"])
             self.w, self.h = l + 0.68, w
             d, g, s = nets[:3]
-            yt = min(0.3, w / 2)
-            self.terms = [(s, 0.15, yt, 1, False), (d, l + 0.53, yt, 1, False), (g, 0.34 + l / 2, w + 0.38, 1, True)]
+            self.small = l < 0.3  # source and drain led out below and apart, the gate pad clear of the active
+            if self.small:
+                self.terms = [(s, -0.15, -0.45, 1, False), (d, l + 0.83, -0.45, 1, False),
+                              (g, 0.34 + l / 2, w + 0.40, 1, True)]
+            else:
+                yt = min(0.3, w / 2)
+                self.terms = [(s, 0.15, yt, 1, False), (d, l + 0.53, yt, 1, False), (g, 0.34 + l / 2, w + 0.38, 1, True)]
         elif model == "rhigh":
             self.w, self.h = um(params["w"]), um(params["l"])
             self.set_resistor_ends(False)
@@ -186,8 +191,17 @@ class Item:
             top.insert(db.DCellInstArray(pcell(kind, w=self.params["w"], l=self.params["l"], ng="1").cell_index(),
                                          db.DTrans(x, y)))
             gx = x + 0.34 + l / 2  # gate contact above the active
-            rect("poly", gx - 0.2, y + w, gx + 0.2, y + w + 0.56)
-            square("cont", gx, y + w + 0.38, 0.08)
+            if self.small:
+                rect("poly", gx - 0.2, y + w + 0.18, gx + 0.2, y + w + 0.62)
+                square("cont", gx, y + w + 0.40, 0.08)
+                xd = x + l + 0.53
+                rect("m1", x + 0.07, y - 0.645, x + 0.23, y + 0.1)  # each as wide as the via pad it meets
+                rect("m1", x - 0.345, y - 0.645, x + 0.23, y - 0.255)
+                rect("m1", xd - 0.08, y - 0.645, xd + 0.08, y + 0.1)
+                rect("m1", xd - 0.08, y - 0.645, xd + 0.345 + 0.15, y - 0.255)
+            else:
+                rect("poly", gx - 0.2, y + w, gx + 0.2, y + w + 0.56)
+                square("cont", gx, y + w + 0.38, 0.08)
         elif self.model == "rhigh":
             top.insert(db.DCellInstArray(pcell("rhigh", w=self.params["w"], l=self.params["l"]).cell_index(),
                                          db.DTrans(x, y)))
@@ -284,13 +298,13 @@ if caps:
 row("npn", "n", [Item("xctat.xq1")], gap=1.2)
 
 # -- long NMOS: cascodes, follower, diodes of the bias, switches and dumps of the trim units
-row("nlong1", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)])
+row("nlong1", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xtca.xmkac", "xptat.xmf") for n in like(part)])
 row("nlong2", "n", [Item(n) for n in like("xbias.xmnd")])
 
 # -- NMOS units (8u/2u) outside the MN array: the follower's diodes, the bias unit, the nc2 diodes, the second
-#    cascode and the four subtract chains, with dummies at the ends
+#    cascode, the four subtract chains and the sink of the add dump node, with dummies at the ends
 nrow = like("xptat.xmfs") + ["xbias.xmnb"] + like("xbias.xmnd2") + ["xptat.xmn2cc"]
-nrow += [n for b in range(4) for n in units(f"xtca.xmnb{b}_", 4)]
+nrow += [n for b in range(4) for n in units(f"xtca.xmnb{b}_", 4)] + like("xtca.xmka")
 row("nunits", "n", [dummy("nmos", "8u", "2u")] + [Item(n) for n in nrow] + [dummy("nmos", "8u", "2u")])
 
 # -- MN1 (4) and MN2 (32) in one common-centroid array of 4 x 9 units, a dummy at each row's end and
@@ -316,15 +330,17 @@ casc = ["xptat.xmp1c", "xptat.xmp2c", "xctat.xmp3c_1", "xctat.xmp3c_2", "xout.xm
 row("pcasc", "p", [dummy("pmos", "8u", "10u")] + [Item(n) for n in casc] + [dummy("pmos", "8u", "10u")])
 
 # -- every PMOS unit on pg in one array of 4 x 15, point-symmetric about its middle so that each group
-#    (mirror, CTAT, output, bias and the three add chains) has its centroid there; mp1 and mp2, single
+#    (mirror, CTAT, output, bias, the three add chains and the source of the subtract dump node) has its
+#    centroid there; mp1 and mp2, single
 #    units, sit side by side across the middle. A dummy at each row's end.
 PG = {"mpb": units("xbias.xmpb_", 4), "mp3": ["xctat.xmp3_1", "xctat.xmp3_2"],
       "mp4": ["xout.xmp4_1", "xout.xmp4_2"], "a0": units("xtca.xmpa0_", 16), "a1": units("xtca.xmpa1_", 16),
-      "a2": units("xtca.xmpa2_", 16)}
+      "a2": units("xtca.xmpa2_", 16), "qs": like("xtca.xmqs")}
 cells = {(1, 7): "mp1", (2, 7): "mp2"}
 half = sorted(((r, c) for r in (0, 1) for c in range(15) if (r, c) != (1, 7)),
               key=lambda s: (abs(s[1] - 7) + abs(s[0] - 1.5), s))
-order = ["mpb", "mpb", "mp3", "mp4"] + ["a0", "a1", "a2"] * 8 + ["fill"]
+order = ["mpb", "mpb", "mp3", "mp4"] + ["qs"] * (len(PG["qs"]) // 2) + ["a0", "a1", "a2"] * 8
+order += ["fill"] * (len(half) - len(order))
 for (r, c), group in zip(half, order):
     cells[(r, c)] = cells[(3 - r, 14 - c)] = group
 for group in PG:
@@ -450,8 +466,9 @@ for net, ys in trunk_ys.items():
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
-SHORT = {"mp1": "1", "mp2": "2", "mpb": "b", "mp3": "3", "mp4": "4", "a0": "x", "a1": "y", "a2": "z", "fill": "d"}
-print("pg array (1 2 mirror, b bias, 3 ctat, 4 output, x y z add chains, d dummy):")
+SHORT = {"mp1": "1", "mp2": "2", "mpb": "b", "mp3": "3", "mp4": "4", "a0": "x", "a1": "y", "a2": "z", "qs": "s",
+         "fill": "d"}
+print("pg array (1 2 mirror, b bias, 3 ctat, 4 output, x y z add chains, s sdump source, d dummy):")
 for r in range(4):
     print("  d" + "".join(SHORT[cells[(r, c)]] for c in range(15)) + "d")
 print("resistors (1 2 3 for R1 R2 R3, d dummy): dd" + "".join(g[1] for g in slots) + "dd")
