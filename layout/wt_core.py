@@ -388,11 +388,13 @@ seen = {}
 for i, r in enumerate(ROWS):
     for net, *_, up in terminals(r):
         seen.setdefault(net, set()).add((i, up))
-# Trunks beside the rows: the quiet nets nearest, then vss as a shield and an empty place, and the nets that
+# Trunks beside the rows: the quiet nets nearest, then the code lines, vss as a shield, and the nets that
 # follow the supply (pc, pg, vdd) furthest out, so that no long trunk of vref, ve or x1 runs beside them.
+# The code lines (add_n*, sub*), which swing rail to rail, sit two empty places away from both sides.
 NOISY = ["pc", "pg", "vdd"]
-TRUNK = sorted(n for n, where in seen.items() if (len(where) > 1 or n in PORTS) and n not in NOISY + ["vss"])
-TRUNK += ["vss", None] + NOISY
+CODE = [n for n in PORTS if n.startswith(("add_n", "sub"))]
+TRUNK = sorted(n for n, where in seen.items() if (len(where) > 1 or n in PORTS) and n not in NOISY + CODE + ["vss"])
+TRUNK += [None, None] + CODE + [None, None, "vss", None] + NOISY
 TRUNK_X = {n: X0 - 4.0 - k * 1.0 for k, n in enumerate(TRUNK) if n}
 
 
