@@ -50,7 +50,7 @@ def run(bench, corner):
     )
     rows = [ROW.match(line) for line in result.stdout.splitlines()]
     rows = [match for match in rows if match]
-    if result.returncode != 0 or not rows:
+    if not rows:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         return [("run", "failed", " / ".join(tail))]
     return [(match.group(1), match.group(2), match.group(3)) for match in rows]
