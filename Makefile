@@ -3,7 +3,7 @@ TYPICAL_BENCHES := op line startup trim psrr stability codestep
 
 export PDK := ihp-sg13g2
 
-.PHONY: all typical test unit signoff step-mc clean
+.PHONY: all typical test unit signoff step-mc crossings clean
 
 all: typical
 
@@ -25,6 +25,10 @@ signoff: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 
 step-mc: build/wt_decoder.sp
 	python3 benches/step_mc.py
+
+# the shortest bench of every block at the crossings of the ranges, recorded in doc/crossings.rst
+crossings: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
+	python3 benches/crossings.py
 
 clean:
 	rm -rf build

@@ -34,29 +34,19 @@ xmpin ng sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7
 * and such a copy then holds sp near 0.3 V, which leaves this injector weak
 xmpi sp sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmni sp sn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-* twenty 1.5u/10u units in series, a long off device that leaks well under 0.1 % of i1 at fast, 90 C
-* the channel charge that returns to pg as sp falls kicks the core. with twice this gate area
+* ten 0.75u/10u units in series, a long off device that leaks well under 0.1 % of i1 at fast, 90 C
+* the channel charge that returns to pg as sp falls kicks the core. with eight times this gate area
 * vref overshot its final value by 13 % at slow, -10 C and by 26 % with res wcs at -10 C
-xmnip_1 pg sp h1 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_2 h1 sp h2 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_3 h2 sp h3 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_4 h3 sp h4 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_5 h4 sp h5 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_6 h5 sp h6 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_7 h6 sp h7 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_8 h7 sp h8 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_9 h8 sp h9 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_10 h9 sp h10 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_11 h10 sp h11 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_12 h11 sp h12 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_13 h12 sp h13 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_14 h13 sp h14 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_15 h14 sp h15 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_16 h15 sp h16 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_17 h16 sp h17 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_18 h17 sp h18 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_19 h18 sp h19 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
-xmnip_20 h19 sp vss vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmnip_1 pg sp h1 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_2 h1 sp h2 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_3 h2 sp h3 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_4 h3 sp h4 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_5 h4 sp h5 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_6 h5 sp h6 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_7 h6 sp h7 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_8 h7 sp h8 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_9 h8 sp h9 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xmnip_10 h9 sp vss vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
 
 * wiring estimates, not devices
 * about 25 um of Metal1 each at 0.08 fF/um
