@@ -19,3 +19,28 @@ What remains
 ------------
 
 With both fixes, fast, 90 C gives about 1100 ppm/V at code 4. The gate current of the PMOS units on pg (about 11 nA at fast, 90 C, 1.3 % of I1) accounts for about 300 ppm/V of it, found by a run with the gate current of the lv models switched off in a copy of the model cards. The rest comes from the output conductance of the MN1-side PMOS cascode, whose drain sits at x1 while the pg-side cascode follows the supply. The own row line_reg_ends keeps every corner at -10 and 90 C and codes 0, 4 and 7 at 1500 ppm/V or less.
+
+Slow MOS with fast resistors at 90 C
+------------------------------------
+
+The crossings run (see Crossings) found one case that the three sign-off corners miss. At ss with res and cap bcs, 1.08 V and 90 C, pg sits only 0.56 V above vss, because I1 is high with the low resistors and the slow PMOS needs 0.52 V of gate drive. The nc diode stack, slow and hot, leaves MN2 7.4 UT of drain, and xmn2cc is left with 1.0 UT (own row cascode_mn2cc). Line regulation at code 4 is 1842 ppm/V there (own row line_reg_ends), while the locked 27 C row holds at 460 ppm/V.
+
+Three changes were tried in DC sweeps of the whole reference over tt, ss, ff, sf, fs, ss with res bcs, and tt with res wcs and bcs, at -10 and 90 C and 1.08 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst pg - n2c
+     - Worst line regulation
+   * - xmn2cc 4u/2u or 2u/2u, nc stack of nine or ten units
+     - 2.0 to 3.3 UT (ss, res bcs, 90 C)
+     - 1612 to 2151 ppm/V
+   * - nc set by a 4u/10u replica of the MN2 cascode over 26 rhigh segments at I1, so MN2's drain is a resistor drop, with xmn2cc 2u/2u and a three-unit follower
+     - 4.6 UT
+     - 1570 to 1668 ppm/V (fast, 90 C)
+   * - the same bias with xmn2cc 4u/5u, 4u/10u or 8u/10u and two to four nc2 diodes
+     - 3.0 to 4.9 UT
+     - 1132 to 1733 ppm/V (fast, 90 C)
+
+Each choice trades the margin of xmn2cc at ss with res bcs against the margin of xmn2c at fast, 90 C, which sets line regulation there. The case stays open in the pending list with its figures.
