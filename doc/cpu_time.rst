@@ -23,3 +23,8 @@ The trim bench runs one DC temperature sweep per code and one operating point at
      - 11.5 min
 
 The whole run holds 83 trim runs (40 samples at slow, 40 at tt and three nominal corners), 80 start-up transients and the other benches. The CI run adds the decoder synthesis and the unit tests, which take a few seconds.
+
+Extracted core
+--------------
+
+With the drawn core extracted, every trim sample took 110 s on average at slow, 1.08 V, and 114 to 225 s at tt, in a ``bash .ci/run`` rehearsal on a clean clone with other simulations sharing the cores (command logs of build/signoff/waver_trim/spec/trim). The same sample on the schematic took 105 s, and 37 s on the first schematic. The longer series stacks of the start-up and the dump-node replicas of wt_tca slow every operating point, and the extracted core doubles it. A 1e15 ohm shunt on every node (rshunt) and a shorter start-up injector stack brought one extracted sample from 219 to 127 s. The whole run then needs more than the 150 CPU minutes kept for a 2-core machine, which stands in the pending list.
