@@ -1,15 +1,7 @@
 import numpy as np
 
 from measure.errors import MeasureError, finite_scalar, finite_vector, same_length
-
-
-def _trace(t_s, v):
-    time = finite_vector("t_s", t_s, minimum=2)
-    volts = finite_vector("v", v, minimum=2)
-    same_length(t_s=time, v=volts)
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("t_s must be strictly increasing")
-    return time, volts
+from measure.settle import _trace
 
 
 def codes_of(bits, threshold):
