@@ -27,4 +27,4 @@ The whole run holds 83 trim runs (40 samples at slow, 40 at tt and three nominal
 Extracted core
 --------------
 
-With the drawn core extracted, every trim sample took 110 s on average at slow, 1.08 V, and 114 to 225 s at tt, in a ``bash .ci/run`` rehearsal on a clean clone with other simulations sharing the cores (command logs of build/signoff/waver_trim/spec/trim). The same sample on the schematic took 105 s, and 37 s on the first schematic. The longer series stacks of the start-up and the dump-node replicas of wt_tca slow every operating point, and the extracted core doubles it. A 1e15 ohm shunt on every node (rshunt) and a shorter start-up injector stack brought one extracted sample from 219 to 127 s. The whole run then needs more than the 150 CPU minutes kept for a 2-core machine, which stands in the pending list.
+With the drawn core extracted, every trim sample took 110 s on average at slow, 1.08 V, and 114 to 225 s at tt, in a ``bash .ci/run`` rehearsal on a clean clone with other simulations sharing the cores (command logs of build/signoff/waver_trim/spec/trim). The same sample on the schematic took 105 s, and 37 s on the first schematic. The longer series stacks of the start-up and the dump-node replicas of wt_tca slow every operating point, and the extracted core doubles it. A 1e15 ohm shunt on every node (rshunt) and a shorter start-up injector stack brought one extracted sample from 219 to 127 s. The whole ``bash .ci/run`` rehearsal on a clean clone (empty HOME, CI=true, 8 cores, crossings runs sharing the cores) took 56 min of wall time (3361 s) and 374 CPU minutes (22,415 s user, 35 s system), and ended SIGNOFF OPEN with wt_core at SIGNOFF PASS. That is over the 150 CPU minutes kept for a 2-core machine and over the 30-minute aim, which stands in the pending list. In the same run 7 of the 40 trim samples at tt failed every solver option set, so the stretch row tc_stretch was not measured there.
