@@ -35,7 +35,7 @@ xmpin ng sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7
 xmpi sp sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmni sp sn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * ten 0.75u/10u units in series, a long off device that leaks well under 0.1 % of i1 at fast, 90 C
-* the channel charge that returns to pg as sp falls kicks the core. with eight times this gate area
+* the channel charge that returns to pg as sp falls kicks the core. with sixteen times this gate area
 * vref overshot its final value by 13 % at slow, -10 C and by 26 % with res wcs at -10 C
 xmnip_1 pg sp h1 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
 xmnip_2 h1 sp h2 vss sg13_lv_nmos w=0.75u l=10u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
