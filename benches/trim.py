@@ -24,27 +24,34 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 T_COLD = -10.0
 T_HOT = 90.0
-T_STEP = 5.0
+# a 1 C step puts 27 C on the sweep, so every code needs one operating point from scratch
+T_STEP = 1.0
 T_REF = 27.0
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# a few mismatch samples fail the operating point from scratch with the base options, through
-# gmin and source stepping to a transient op that also fails, and converge with another pivot
-# threshold, a 1e15 ohm shunt on every node, or a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of
-# a step), so such a sample is run again with the next set
-RETRY_OPTIONS = ("", "pivrel=1e-5", "rshunt=1e15", "gmin=1e-11")
+# one ngspice process a code, because an operating point from scratch that followed other analyses
+# in the same process failed where a fresh process converged. 20 Newton iterations a gmin step
+# (itl2) run about six times faster than 500 and agree within 5 uV. The sweep starts hot, because
+# the operating point at -10 C failed for code 7 in most typical samples. A code that fails runs
+# again upwards, then with 500 iterations a step, then also with another pivot threshold, then also
+# with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step).
+RETRY_OPTIONS = ("", "itl2=500", "itl2=500 pivrel=1e-5", "itl2=500 gmin=1e-11")
+RETRIES = (("", True),) + tuple((options, False) for options in RETRY_OPTIONS)
+# the transient operating point never converged here and took a minute to fail, so it is cut to
+# 10 ns; the log check rejects any run that started it
+OPTRAN = "optran 0 1 1 0.2n 10n 0"
 
 DUT = """
 vdd vdd 0 {vdd}
 
-* trim register, released from reset
+* trim register, released from reset, its code bits through the register's 1 kohm
 vrst rst 0 {vdd}
 rrst rst rst_n 1k
-vcode0 c0 0 0
+vcode0 c0 0 {bit0}
 rcode0 c0 code0 1k
-vcode1 c1 0 0
+vcode1 c1 0 {bit1}
 rcode1 c1 code1 1k
-vcode2 c2 0 0
+vcode2 c2 0 {bit2}
 rcode2 c2 code2 1k
 
 xdut vdd 0 vref rst_n code0 code1 code2 waver_trim
@@ -62,7 +69,7 @@ def kit_file(*parts):
     return path
 
 
-def write_deck(folder, vdd, options):
+def includes():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -71,49 +78,46 @@ def write_deck(folder, vdd, options):
     if not decoder.is_file():
         raise runlog.BenchError(f"{decoder}: not built, run make")
     cells = kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    lines = [f".include {header}", f".include {netlist}"]
+    # the core comes from the netlist once it is a listed cell (its extracted layout)
+    if not re.search(r"^\.subckt\s+wt_core\s", Path(netlist).read_text(), re.I | re.M):
+        lines.append(f".include {ROOT / 'ip' / 'wt_core.sp'}")
+    lines += [f".include {ROOT / 'ip' / 'waver_trim.sp'}", f".include {decoder}", f".include {cells}"]
+    return lines
 
-    lines = [
-        "waver-trim temperature sweep of every code",
-        f".include {header}",
-        f".include {netlist}",
-        # the core comes from the netlist once it is a listed cell (its extracted layout)
-        "" if re.search(r"^\.subckt\s+wt_core\s", Path(netlist).read_text(), re.I | re.M)
-        else f".include {ROOT / 'ip' / 'wt_core.sp'}",
-        f".include {ROOT / 'ip' / 'waver_trim.sp'}",
-        f".include {decoder}",
-        f".include {cells}",
-        f".option {options}" if options else "",
-        DUT.format(vdd=vdd),
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "save v(vref)",
-    ]
 
-    # code bits through the register's 1 kohm, one sweep and one 27 C point per code
-    for code in CODES:
-        for bit in range(3):
-            level = vdd if (code >> bit) & 1 else 0.0
-            lines.append(f"alter vcode{bit} dc={level}")
-        lines += [
-            f"dc temp {T_COLD} {T_HOT} {T_STEP}",
-            f"wrdata sweep{code}.txt v(vref)",
-            f"option temp={T_REF}",
-            "op",
-            f"wrdata ref{code}.txt v(vref)",
-        ]
-    lines += [".endc", ".end", ""]
-    deck = folder / "trim.sp"
-    deck.write_text("\n".join(lines))
-
+def write_init(folder):
     # the kit's compact models, loaded the way its own .spiceinit does
     init = [f"osdi '{kit_file('libs.tech', 'ngspice', 'osdi', name)}'" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def write_deck(folder, vdd, code, attempt, options, downward):
+    bits = {f"bit{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(3)}
+    sweep = f"dc temp {T_HOT} {T_COLD} {-T_STEP}" if downward else f"dc temp {T_COLD} {T_HOT} {T_STEP}"
+    lines = [
+        f"waver-trim temperature sweep of code {code}",
+        *includes(),
+        f".option {options}" if options else "",
+        DUT.format(vdd=vdd, **bits),
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        OPTRAN,
+        "save v(vref)",
+        sweep,
+        f"wrdata sweep{code}.txt v(vref)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    deck = folder / f"trim{code}_{attempt}.sp"
+    deck.write_text("\n".join(lines))
     return deck
 
 
 def simulate(folder, deck):
-    log = folder / "trim.log"
+    log = deck.with_suffix(".log")
     with log.open("w") as out:
         result = subprocess.run(
             ["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT
@@ -123,15 +127,23 @@ def simulate(folder, deck):
     runlog.check_log(log)
 
 
+def run_code(folder, vdd, code):
+    """Sweep one code, through the retry sets until one converges; return the set's index."""
+    result = folder / f"sweep{code}.txt"
+    for attempt, (options, downward) in enumerate(RETRIES):
+        result.unlink(missing_ok=True)
+        try:
+            simulate(folder, write_deck(folder, vdd, code, attempt, options, downward))
+            return attempt
+        except runlog.BenchError as error:
+            print(f"code {code}, retry set {attempt} failed: {error}", file=sys.stderr)
+    raise runlog.BenchError(f"code {code}: every retry set failed")
+
+
 def sweep_of(folder, code):
     temp, vref = read_wrdata(folder / f"sweep{code}.txt").vector("v(vref)")
-    _, ref = read_wrdata(folder / f"ref{code}.txt").vector("v(vref)")
-    if ref.size != 1:
-        raise MeasureError(f"ref{code}.txt holds {ref.size} points, one expected")
-    if np.any(np.abs(temp - T_REF) < 1e-6):
-        raise MeasureError(f"sweep{code}.txt already holds {T_REF} C")
-    order = np.argsort(np.append(temp, T_REF))
-    return np.append(temp, T_REF)[order], np.append(vref, ref[0])[order]
+    order = np.argsort(temp)
+    return temp[order], vref[order]
 
 
 def main():
@@ -142,14 +154,8 @@ def main():
 
     folder = runlog.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for attempt, options in enumerate(RETRY_OPTIONS):
-        try:
-            simulate(folder, write_deck(folder, vdd, options))
-            break
-        except runlog.BenchError as error:
-            print(f"options {attempt} failed: {error}", file=sys.stderr)
-            if attempt == len(RETRY_OPTIONS) - 1:
-                raise
+    write_init(folder)
+    attempt = max(run_code(folder, vdd, code) for code in CODES)
 
     tc, cold, hot, at_ref = [], [], [], []
     for code in CODES:
