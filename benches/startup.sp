@@ -13,7 +13,9 @@ rcode lo code 1k
 xdut vdd 0 vref rst_n code code code waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
 
-.option method=gear
+* a tighter truncation error tolerance, because with the default one the npn13g2 stopped the ramp of
+* one slow mismatch sample (seed 12) with timestep too small
+.option method=gear trtol=1
 
 .control
 set num_threads=1

@@ -178,3 +178,13 @@ The whole circuit as transistors was read once it met every binding row that had
      - minor (specification rule)
      - Plain capacitors marked as wiring estimates on the nets of waver_trim between blocks (pg, ng and the decoder's outputs) and inside wt_startup, sized at 0.08 fF/um from an estimated length. The drawn core carries its own extracted capacitance.
      - Every row on the schematic, and every row of waver_trim on the extracted core.
+   * - 25
+     - The shortest bench of every block at the crossings of the ranges that the sign-off corners leave out. At ss with res and cap bcs, 1.08 V, 90 C, pg - n2c was 1.0 UT and line regulation 1842 ppm/V. At sf, 1.08 V, -10 C a change from code 4 to 7 dipped VREF by 2.39 mV, because the add units' outputs sat at adump, 53 mV below VREF, and the closing switches charged them out of vref.
+     - minor (own rows cascode_mn2cc, line_reg_ends, code_kick)
+     - A 1.35 pF MIM capacitor on vref in wt_out, which brought the kick to 1.50 mV there (see the design failure note on the code-change kick). The ss, res bcs, 90 C case stays open after three bias changes, each of which traded this margin against line regulation at fast, 90 C (see the design failure note on line regulation at 90 C).
+     - make crossings writes doc/crossings.rst. The open case is a row of the pending list.
+   * - 26
+     - With the core extracted the trim bench took 110 to 225 s a sample and the whole CI run 56 minutes and 374 CPU minutes on 8 cores, over the 30-minute aim and the 150 CPU minutes kept for a 2-core machine. Nearly all of it was operating points from scratch, each about 4,300 Newton iterations with 500 iterations a gmin step.
+     - serious (CI time)
+     - 20 iterations a gmin step, one ngspice process a code, one sweep a code from 90 down to -10 C that holds the 27 C point, and retries for a code that fails (see the design failure note on the operating point at 1.08 V).
+     - The CPU time record, CPU time.

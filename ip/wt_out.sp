@@ -6,6 +6,10 @@ xmp4c_1 vref pc o1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u p
 xmp4_2 o2 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmp4c_2 vref pc o2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
+* output filter, 1.35 pf of mim beside the load
+* the trim switches' charge lands on vref at a code change; this keeps the kick under 2 mV
+xcf vref vss cap_cmim w=30u l=30u
+
 * r2, 26 segments of rhigh from ve to vref
 * with r1 it puts the flattest code at 4 at tt, slow and fast, and vref at 0.545 V at slow, -10 C
 xr2_1 ve r2_1 vss rhigh w=1u l=10u

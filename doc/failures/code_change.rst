@@ -185,3 +185,10 @@ The other benches were run after this change with ``signoff sim signoff/waver_tr
 Every row is met except the stretch row psrr at slow, 39.36 dB against 40 dB. The same bench gives 39.29 dB with the first array and the present core, so the shortfall comes from the core and not from wt_tca. The supply current at typical rose from 3.65 to 4.14 uA (op bench), because the dump nodes draw I1 and I1/2, and the start-up at slow, 90 C now settles in 70.7 us against 68.2 us with the first array (startup bench), from the extra gates on pg and ng. Line regulation at fast improved, from 795 to 415 ppm/V at 27 C and from 1551 to 1102 ppm/V at 90 C (line bench, codes 0, 4 and 7), so the first array with the present core missed the row line_reg_ends there. VREF at code 4 moved by 0.07 mV at typical and 0.18 mV at fast, 90 C. The current from wt_tca into vref fell, so the shift comes through the bias lines, which now carry more devices.
 
 The trim bench at slow, 1.08 V with 40 mismatch samples (``signoff sim signoff/waver_trim.toml trim --corner slow --samples 40``) was stopped once the 40 samples of tc_trim_yield were done, because with the corner given it went on to draw the 40 samples of tc_stretch at slow as well. 38 samples gave TC after trim from 5.47 to 17.91 ppm/C, all under 50 ppm/C. Sample 12 failed the operating point of code 7 at 27 C with all three solver option sets of the bench, and sample 39 was still in its retries. The bench now has a fourth set, gmin=1e-11. Run in the two samples' own folders (same header and seed), it gave 9.91 ppm/C for sample 12 (fourth set) and 8.01 ppm/C for sample 39 (second set), so 40 of 40 samples meet 50 ppm/C. The row tc_trim_yield was therefore not judged by signoff in one run. A variant with two PMOS replicas in series at sdump converged on sample 12 with the base options, and is the candidate for a design fix.
+
+Kick at sf, -10 C
+-----------------
+
+The crossings run (doc/crossings.rst) gave a kick of 2.39 mV from code 4 to 7 at sf, -10 C, 1.08 V on the extracted core, against 0.08 to 0.67 mV at the sign-off corners. VREF dipped 2.39 mV below its old value 17 ns after the edge and was back above it 0.1 us later. An operating point of the same deck at code 4 put the add units' outputs at adump, 53 mV below VREF (aout0 0.491 V, adump 0.489 V, VREF 0.544 V), so the three switches that close at that change charge the add units' output nodes out of vref. At slow NMOS and cold the replica of adump has its largest VGS, so this corner has the widest gap.
+
+A MIM capacitor of 30 by 30 um (about 1.35 pF, xcf in wt_out) now sits on vref beside the load. ``signoff sim build/crossings/crossings.toml codestep --corner sf_cold --samples 0`` (the configuration that ``make crossings`` writes) then gave a kick of 1.50 mV, and ``signoff sim signoff/waver_trim.toml codestep --corner C --samples 0`` gave 0.27, 0.83 and 0.35 mV at tt, slow and fast, all on the extracted core. The output time constant grows from 0.46 to about 0.8 us, so the settling after a code change grew to 3.00, 4.57 and 1.77 us (3.18 us at sf, -10 C), inside the 10 us of code_settle. PSRR at 100 kHz rose from 35.9 to 36.5 dB at tt and from 34.1 to 35.2 dB at slow (psrr bench, extracted).

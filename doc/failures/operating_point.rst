@@ -18,7 +18,18 @@ Mismatch samples
 
 In the first whole sign-off run one trim sample at slow and two at typical still fell back to a transient operating point, which the bench reports as a failure. The operating point from scratch after a code change failed through every stepping method. Raising itl1 and itl2 to 500 cleared those samples, and both are now in the options of the configuration. In the next run one typical sample (seed 12) still fell back, so the trim bench runs a failing sample again with pivrel=1e-5, and then with a 1e15 ohm shunt on every node, and prints the set used as solver_retry. In the trim step Monte Carlo these sets agreed within 0.02 uV/K of slope and 2 uV of VREF. A reset between codes also converged, but it draws the mismatch again and was not used.
 
+Time of the trim bench
+----------------------
+
+With the core drawn and extracted the trim bench took 110 to 225 s a sample, so the whole sign-off run took about 56 minutes on 8 cores. A copy of the nominal typical deck with ``rusage`` after each analysis showed about 4,300 Newton iterations in every operating point from scratch and about 15 in each step of a temperature sweep, so the sixteen operating points (a sweep and a 27 C point for each code) were nearly all of the time. Dynamic gmin stepping gives each gmin step itl2 iterations before it shrinks the step, and with itl2 at 500 a hard step spent hundreds of iterations before it was abandoned. With itl2 at 20 the same operating point took 560 to 920 iterations, and VREF at every code and temperature agreed within 5 uV.
+
+Two more causes showed in the 40 mismatch samples at typical with itl2 at 20. An operating point from scratch that followed other analyses in the same ngspice process failed for some codes where a fresh process with the same deck converged in about 850 iterations, and the operating point at -10 C failed for code 7 in most samples where the one at 90 C converged. The ngspice fallback, an operating point by a short transient, never converged for this circuit and took about a minute to fail.
+
+The configuration now sets itl2=20 and no itl1. The trim bench runs every code in an ngspice process of its own, as one DC sweep from 90 down to -10 C in 1 C steps, which also holds the 27 C point, and cuts the transient fallback to 10 ns so that it fails at once (the log check rejects any run that started it). A code that fails runs again sweeping upwards, then with itl2=500, then also with pivrel=1e-5, then also with gmin=1e-11. In ``signoff sim signoff/waver_trim.toml trim --corner slow --samples 40``, which ran the 81 samples at slow of both trim rows and the nominal one, every code converged with the first set, in 20 s a sample on average (1656 s of CPU time). At typical an earlier version that swept upwards first needed the second set in 51 of 81 samples, and all converged.
+
 Start-up transient
 ------------------
 
 A start-up transient with uic stopped with 'timestep too small' in the npn13G2 during the ramp in one slow mismatch sample (seed 25). The bench now starts from the operating point at 0 V, which is trivial, with a maximum step of 0.1 us.
+
+With the 1.35 pF output capacitor added to wt_out the same stop came back at 5.7 us in another slow sample (seed 12), in ``signoff sim signoff/waver_trim.toml startup --corner slow --samples 40``. A copy of that sample's deck ran through with a maximum step of 0.05 us (13,208 iterations) or with trtol=1 (8,158 iterations), and both gave a settling time of 83.0 to 83.1 us. The bench now sets trtol=1.
