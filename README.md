@@ -74,10 +74,10 @@ Every bench of signoff/waver_trim.toml simulates the extracted core, build/layou
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block, wt_core.sp and waver_trim.sp |
-| logic/ | wt_decoder.sv, its synthesis script and the SPICE writer for its netlist |
+| logic/ | wt_decoder.sv, its synthesis script, the SPICE writer for its netlist, its testbench around the real-number model, and its place-and-route flow with the timing constraints |
 | benches/ | ngspice decks and command benches |
 | measure/ | box TC, line regulation, settling, code-change kick, two-temperature trim |
 | layout/ | the layout script of wt_core, its make rules, the extraction copy with selft=0, rules.py, plot.py |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending list |
-| tests/ | unit tests, cases/, faults/ |
+| tests/ | unit tests, cases/, fixtures/ (reports copied from real runs), faults/ |
 | doc/ | design review table, design failures, trim step, CPU time |
