@@ -3,7 +3,7 @@ TYPICAL_BENCHES := op line startup trim psrr stability codestep
 
 export PDK := ihp-sg13g2
 
-.PHONY: all typical test unit signoff step-mc crossings clean
+.PHONY: all typical test unit signoff step-mc crossings plots clean
 
 all: typical
 
@@ -29,6 +29,10 @@ step-mc: build/wt_decoder.sp
 # the shortest bench of every block at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	python3 benches/crossings.py
+
+# the datasheet's curves, from fresh bench runs on the extracted core
+plots: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED) doc/layout.png
+	python3 doc/plots.py
 
 clean:
 	rm -rf build
