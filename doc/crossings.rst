@@ -57,19 +57,19 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat, wt_bias, wt_tca
      - line_reg
      - met
-     - 441.6 ppm/V (at most 1500) at ss_cold_rbcs temp=27; 3 values from 78.5 to 441.6
+     - 444.3 ppm/V (at most 1500) at ss_cold_rbcs temp=27; 3 values from 81.1 to 444.3
    * - ss, -10 C, 1.08 V, res and cap bcs
      - line
      - wt_ptat, wt_bias, wt_tca
      - line_reg_ends
      - missed
-     - 1842.2 ppm/V (at most 1500) at ss_cold_rbcs temp=90; 6 values from 49.6 to 1842.2, 1 outside
+     - 1841.2 ppm/V (at most 1500) at ss_cold_rbcs temp=90; 6 values from 52.4 to 1841.2, 1 outside
    * - ss, -10 C, 1.08 V, res and cap bcs
      - startup
      - wt_startup
      - startup_time
      - met
-     - 71.08 us (at most 100) at ss_cold_rbcs temp=-10 vdd=1.08; 2 values from 70.92 to 71.08
+     - 71.28 us (at most 100) at ss_cold_rbcs temp=-10 vdd=1.08; 2 values from 71.08 to 71.28
    * - ss, -10 C, 1.08 V, res and cap bcs
      - startup
      - wt_startup
@@ -81,49 +81,49 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat
      - stability
      - met
-     - 77.59 deg (at least 45) at ss_cold_rbcs
+     - 77.64 deg (at least 45) at ss_cold_rbcs
    * - ss, -10 C, 1.08 V, res and cap bcs
      - stability
      - wt_ptat
      - stability_margin
      - met
-     - 77.59 deg (at least 60) at ss_cold_rbcs
+     - 77.64 deg (at least 60) at ss_cold_rbcs
    * - ss, -10 C, 1.08 V, res and cap bcs
      - codestep
      - wt_tca, wt_decoder
      - code_kick
      - met
-     - 1.695 mV (at most 2) at ss_cold_rbcs
+     - 1.102 mV (at most 2) at ss_cold_rbcs
    * - ss, -10 C, 1.08 V, res and cap bcs
      - codestep
      - wt_tca, wt_decoder
      - code_settle
      - met
-     - 1.437 us (at most 10) at ss_cold_rbcs
+     - 2.292 us (at most 10) at ss_cold_rbcs
    * - ss, -10 C, 1.08 V, res and cap bcs
      - trim
      - wt_tca
      - function_typ
      - met
-     - 4.06 ppm/C (at most 50) at ss_cold_rbcs
+     - 4.11 ppm/C (at most 50) at ss_cold_rbcs
    * - ss, -10 C, 1.08 V, res and cap bcs
      - trim
      - wt_tca
      - function
      - met
-     - 4.06 ppm/C (at most 50) at ss_cold_rbcs
+     - 4.11 ppm/C (at most 50) at ss_cold_rbcs
    * - ff, 90 C, 1.08 V, bcs
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
      - vref_typ
      - met
-     - 0.54612 V (at least 0.5, at most 0.6) at ff_hot_low
+     - 0.546121 V (at least 0.5, at most 0.6) at ff_hot_low
    * - ff, 90 C, 1.08 V, bcs
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
      - idd_typ
      - met
-     - 7.36222 uA (at most 8) at ff_hot_low
+     - 7.36221 uA (at most 8) at ff_hot_low
    * - ff, 90 C, 1.08 V, bcs
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
@@ -153,19 +153,19 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat, wt_bias, wt_tca
      - line_reg
      - met
-     - 381.5 ppm/V (at most 1500) at ff_hot_low temp=27; 3 values from 74.3 to 381.5
+     - 376.6 ppm/V (at most 1500) at ff_hot_low temp=27; 3 values from 72.9 to 376.6
    * - ff, 90 C, 1.08 V, bcs
      - line
      - wt_ptat, wt_bias, wt_tca
      - line_reg_ends
      - met
-     - 1027.2 ppm/V (at most 1500) at ff_hot_low temp=90; 6 values from 43.7 to 1027.2
+     - 1031.4 ppm/V (at most 1500) at ff_hot_low temp=90; 6 values from 39.9 to 1031.4
    * - ff, 90 C, 1.08 V, bcs
      - startup
      - wt_startup
      - startup_time
      - met
-     - 66.17 us (at most 100) at ff_hot_low temp=90 vdd=1.08; 2 values from 64.92 to 66.17
+     - 66.34 us (at most 100) at ff_hot_low temp=90 vdd=1.08; 2 values from 65.15 to 66.34
    * - ff, 90 C, 1.08 V, bcs
      - startup
      - wt_startup
@@ -177,37 +177,37 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat
      - stability
      - met
-     - 81.55 deg (at least 45) at ff_hot_low
+     - 81.59 deg (at least 45) at ff_hot_low
    * - ff, 90 C, 1.08 V, bcs
      - stability
      - wt_ptat
      - stability_margin
      - met
-     - 81.55 deg (at least 60) at ff_hot_low
+     - 81.59 deg (at least 60) at ff_hot_low
    * - ff, 90 C, 1.08 V, bcs
      - codestep
      - wt_tca, wt_decoder
      - code_kick
      - met
-     - 0.432 mV (at most 2) at ff_hot_low
+     - 0.264 mV (at most 2) at ff_hot_low
    * - ff, 90 C, 1.08 V, bcs
      - codestep
      - wt_tca, wt_decoder
      - code_settle
      - met
-     - 1.107 us (at most 10) at ff_hot_low
+     - 1.758 us (at most 10) at ff_hot_low
    * - ff, 90 C, 1.08 V, bcs
      - trim
      - wt_tca
      - function_typ
      - met
-     - 5.04 ppm/C (at most 50) at ff_hot_low
+     - 5.06 ppm/C (at most 50) at ff_hot_low
    * - ff, 90 C, 1.08 V, bcs
      - trim
      - wt_tca
      - function
      - met
-     - 5.04 ppm/C (at most 50) at ff_hot_low
+     - 5.06 ppm/C (at most 50) at ff_hot_low
    * - tt, 27 C, 1.2 V, res and cap wcs
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
@@ -219,7 +219,7 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat, wt_bias, wt_ctat, wt_out
      - idd_typ
      - met
-     - 3.33921 uA (at most 8) at tt_rwcs
+     - 3.3392 uA (at most 8) at tt_rwcs
    * - tt, 27 C, 1.2 V, res and cap wcs
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
@@ -249,19 +249,19 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat, wt_bias, wt_tca
      - line_reg
      - met
-     - 294.6 ppm/V (at most 1500) at tt_rwcs temp=27; 3 values from 67.1 to 294.6
+     - 285.9 ppm/V (at most 1500) at tt_rwcs temp=27; 3 values from 71.4 to 285.9
    * - tt, 27 C, 1.2 V, res and cap wcs
      - line
      - wt_ptat, wt_bias, wt_tca
      - line_reg_ends
      - met
-     - 478.2 ppm/V (at most 1500) at tt_rwcs temp=90; 6 values from 69.2 to 478.2
+     - 498.6 ppm/V (at most 1500) at tt_rwcs temp=90; 6 values from 86.9 to 498.6
    * - tt, 27 C, 1.2 V, res and cap wcs
      - startup
      - wt_startup
      - startup_time
      - met
-     - 78 us (at most 100) at tt_rwcs temp=90 vdd=1.08; 2 values from 77.7 to 78
+     - 78.36 us (at most 100) at tt_rwcs temp=90 vdd=1.08; 2 values from 78.19 to 78.36
    * - tt, 27 C, 1.2 V, res and cap wcs
      - startup
      - wt_startup
@@ -273,37 +273,37 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat
      - stability
      - met
-     - 77.35 deg (at least 45) at tt_rwcs
+     - 77.4 deg (at least 45) at tt_rwcs
    * - tt, 27 C, 1.2 V, res and cap wcs
      - stability
      - wt_ptat
      - stability_margin
      - met
-     - 77.35 deg (at least 60) at tt_rwcs
+     - 77.4 deg (at least 60) at tt_rwcs
    * - tt, 27 C, 1.2 V, res and cap wcs
      - codestep
      - wt_tca, wt_decoder
      - code_kick
      - met
-     - 0.408 mV (at most 2) at tt_rwcs
+     - 0.247 mV (at most 2) at tt_rwcs
    * - tt, 27 C, 1.2 V, res and cap wcs
      - codestep
      - wt_tca, wt_decoder
      - code_settle
      - met
-     - 2.537 us (at most 10) at tt_rwcs
+     - 4.096 us (at most 10) at tt_rwcs
    * - tt, 27 C, 1.2 V, res and cap wcs
      - trim
      - wt_tca
      - function_typ
      - met
-     - 10.96 ppm/C (at most 50) at tt_rwcs
+     - 10.93 ppm/C (at most 50) at tt_rwcs
    * - tt, 27 C, 1.2 V, res and cap wcs
      - trim
      - wt_tca
      - function
      - met
-     - 10.96 ppm/C (at most 50) at tt_rwcs
+     - 10.93 ppm/C (at most 50) at tt_rwcs
    * - tt, 27 C, 1.2 V, res and cap bcs
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
@@ -345,19 +345,19 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat, wt_bias, wt_tca
      - line_reg
      - met
-     - 324.8 ppm/V (at most 1500) at tt_rbcs temp=27; 3 values from 38.5 to 324.8
+     - 325.7 ppm/V (at most 1500) at tt_rbcs temp=27; 3 values from 43.8 to 325.7
    * - tt, 27 C, 1.2 V, res and cap bcs
      - line
      - wt_ptat, wt_bias, wt_tca
      - line_reg_ends
      - met
-     - 673.3 ppm/V (at most 1500) at tt_rbcs temp=90; 6 values from 50.9 to 673.3
+     - 678.8 ppm/V (at most 1500) at tt_rbcs temp=90; 6 values from 40.7 to 678.8
    * - tt, 27 C, 1.2 V, res and cap bcs
      - startup
      - wt_startup
      - startup_time
      - met
-     - 68.67 us (at most 100) at tt_rbcs temp=90 vdd=1.08; 2 values from 67.3 to 68.67
+     - 68.84 us (at most 100) at tt_rbcs temp=90 vdd=1.08; 2 values from 67.52 to 68.84
    * - tt, 27 C, 1.2 V, res and cap bcs
      - startup
      - wt_startup
@@ -369,37 +369,37 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat
      - stability
      - met
-     - 76.17 deg (at least 45) at tt_rbcs
+     - 76.22 deg (at least 45) at tt_rbcs
    * - tt, 27 C, 1.2 V, res and cap bcs
      - stability
      - wt_ptat
      - stability_margin
      - met
-     - 76.17 deg (at least 60) at tt_rbcs
+     - 76.22 deg (at least 60) at tt_rbcs
    * - tt, 27 C, 1.2 V, res and cap bcs
      - codestep
      - wt_tca, wt_decoder
      - code_kick
      - met
-     - 0.482 mV (at most 2) at tt_rbcs
+     - 0.294 mV (at most 2) at tt_rbcs
    * - tt, 27 C, 1.2 V, res and cap bcs
      - codestep
      - wt_tca, wt_decoder
      - code_settle
      - met
-     - 1.289 us (at most 10) at tt_rbcs
+     - 2.047 us (at most 10) at tt_rbcs
    * - tt, 27 C, 1.2 V, res and cap bcs
      - trim
      - wt_tca
      - function_typ
      - met
-     - 6.41 ppm/C (at most 50) at tt_rbcs
+     - 6.43 ppm/C (at most 50) at tt_rbcs
    * - tt, 27 C, 1.2 V, res and cap bcs
      - trim
      - wt_tca
      - function
      - met
-     - 6.41 ppm/C (at most 50) at tt_rbcs
+     - 6.43 ppm/C (at most 50) at tt_rbcs
    * - sf, -10 C, 1.08 V
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
@@ -441,19 +441,19 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat, wt_bias, wt_tca
      - line_reg
      - met
-     - 346.1 ppm/V (at most 1500) at sf_cold temp=27; 3 values from 26 to 346.1
+     - 344.8 ppm/V (at most 1500) at sf_cold temp=27; 3 values from 21.6 to 344.8
    * - sf, -10 C, 1.08 V
      - line
      - wt_ptat, wt_bias, wt_tca
      - line_reg_ends
      - met
-     - 670.3 ppm/V (at most 1500) at sf_cold temp=90; 6 values from 33.7 to 670.3
+     - 670.7 ppm/V (at most 1500) at sf_cold temp=90; 6 values from 33.9 to 670.7
    * - sf, -10 C, 1.08 V
      - startup
      - wt_startup
      - startup_time
      - met
-     - 75.39 us (at most 100) at sf_cold temp=-10 vdd=1.08; 2 values from 75.16 to 75.39
+     - 75.73 us (at most 100) at sf_cold temp=-10 vdd=1.08; 2 values from 75.42 to 75.73
    * - sf, -10 C, 1.08 V
      - startup
      - wt_startup
@@ -465,37 +465,37 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat
      - stability
      - met
-     - 77.48 deg (at least 45) at sf_cold
+     - 77.53 deg (at least 45) at sf_cold
    * - sf, -10 C, 1.08 V
      - stability
      - wt_ptat
      - stability_margin
      - met
-     - 77.48 deg (at least 60) at sf_cold
+     - 77.53 deg (at least 60) at sf_cold
    * - sf, -10 C, 1.08 V
      - codestep
      - wt_tca, wt_decoder
      - code_kick
-     - missed
-     - 2.389 mV (at most 2) at sf_cold
+     - met
+     - 1.498 mV (at most 2) at sf_cold
    * - sf, -10 C, 1.08 V
      - codestep
      - wt_tca, wt_decoder
      - code_settle
      - met
-     - 1.978 us (at most 10) at sf_cold
+     - 3.18 us (at most 10) at sf_cold
    * - sf, -10 C, 1.08 V
      - trim
      - wt_tca
      - function_typ
      - met
-     - 9.12 ppm/C (at most 50) at sf_cold
+     - 9.23 ppm/C (at most 50) at sf_cold
    * - sf, -10 C, 1.08 V
      - trim
      - wt_tca
      - function
      - met
-     - 9.12 ppm/C (at most 50) at sf_cold
+     - 9.23 ppm/C (at most 50) at sf_cold
    * - fs, 90 C, 1.08 V
      - op
      - wt_ptat, wt_bias, wt_ctat, wt_out
@@ -537,19 +537,19 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat, wt_bias, wt_tca
      - line_reg
      - met
-     - 269.9 ppm/V (at most 1500) at fs_hot temp=27; 3 values from 98.5 to 269.9
+     - 269.9 ppm/V (at most 1500) at fs_hot temp=27; 3 values from 101 to 269.9
    * - fs, 90 C, 1.08 V
      - line
      - wt_ptat, wt_bias, wt_tca
      - line_reg_ends
      - met
-     - 488.5 ppm/V (at most 1500) at fs_hot temp=90; 6 values from 76 to 488.5
+     - 474.7 ppm/V (at most 1500) at fs_hot temp=90; 6 values from 73.6 to 474.7
    * - fs, 90 C, 1.08 V
      - startup
      - wt_startup
      - startup_time
      - met
-     - 72.77 us (at most 100) at fs_hot temp=90 vdd=1.08; 2 values from 70.75 to 72.77
+     - 73.03 us (at most 100) at fs_hot temp=90 vdd=1.08; 2 values from 71.1 to 73.03
    * - fs, 90 C, 1.08 V
      - startup
      - wt_startup
@@ -561,36 +561,36 @@ is written by ``make crossings`` (benches/crossings.py) and is not edited by han
      - wt_ptat
      - stability
      - met
-     - 79.8 deg (at least 45) at fs_hot
+     - 79.84 deg (at least 45) at fs_hot
    * - fs, 90 C, 1.08 V
      - stability
      - wt_ptat
      - stability_margin
      - met
-     - 79.8 deg (at least 60) at fs_hot
+     - 79.84 deg (at least 60) at fs_hot
    * - fs, 90 C, 1.08 V
      - codestep
      - wt_tca, wt_decoder
      - code_kick
      - met
-     - 0.385 mV (at most 2) at fs_hot
+     - 0.235 mV (at most 2) at fs_hot
    * - fs, 90 C, 1.08 V
      - codestep
      - wt_tca, wt_decoder
      - code_settle
      - met
-     - 1.669 us (at most 10) at fs_hot
+     - 2.659 us (at most 10) at fs_hot
    * - fs, 90 C, 1.08 V
      - trim
      - wt_tca
      - function_typ
      - met
-     - 12.79 ppm/C (at most 50) at fs_hot
+     - 12.86 ppm/C (at most 50) at fs_hot
    * - fs, 90 C, 1.08 V
      - trim
      - wt_tca
      - function
      - met
-     - 12.79 ppm/C (at most 50) at fs_hot
+     - 12.86 ppm/C (at most 50) at fs_hot
 
-Rows missed: 3.
+Rows missed: 2.
