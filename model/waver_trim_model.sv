@@ -6,7 +6,7 @@ module waver_trim_model (
   output real        vref      // volts
 );
 
-  // vref while a switch gate of the trim array is x or z, or an input is not a number
+  // vref while a switch gate of the trim array is x or z, or vdd or temp_c is not a number
   localparam real VREF_UNKNOWN = -1.0;
 
   localparam real BOLTZMANN = 1.380649e-23;
@@ -14,10 +14,7 @@ module waver_trim_model (
   localparam real KELVIN = 273.15;
   localparam real T_NOM_C = 27.0;
   localparam int ITERATIONS = 8;
-  localparam int PARAMETERS = 25;
-  string names [PARAMETERS] = '{
-"i1_27", "i1_tc1", "i1_tc2", "i1_tc3", "i1_line", "vdd_nom", "vdd_off", "vdd_full", "supply_knee", "s1", "s1_line", "s1_tc1", "s2", "s2_line", "s2_tc1", "is_27", "nf", "xti", "eg", "r1_27", "r2_27", "r_tc1", "r_tc2", "istep_add", "istep_sub"
-  };
+  localparam int PARAMETERS = 31;
 
   logic [2:0] add_n;
   logic [3:0] sub;
@@ -33,33 +30,48 @@ module waver_trim_model (
   real vdd_nom = 1.2;           // V
   real vdd_off = 0.45;          // V, no current below
   real vdd_full = 0.75;         // V, full current above
-  real supply_knee = 2.0;       // shape of the rise between vdd_off and vdd_full
+  real supply_knee = 2.0;       // shape of the rise between the two
 
-  // mirror ratios into ve and vref
+  // mirror ratios into vref and ve
   real s1 = 2.0;
-  real s1_line = 0.0;           // 1/V
   real s1_tc1 = 0.0;            // 1/K
+  real s1_line = 0.0;           // 1/V
   real s2 = 2.0;
-  real s2_line = 0.0;           // 1/V
   real s2_tc1 = 0.0;            // 1/K
+  real s2_line = 0.0;           // 1/V
 
-  // npn13G2, diode-connected
-  real is_27 = 1.0e-18;         // A
+  // diode-connected npn13G2
+  real is_27 = 1.0e-17;         // A
   real nf = 1.0;
   real xti = 3.0;
-  real eg = 1.12;               // eV
+  real eg = 1.0;                // eV
 
   // rhigh stacks
   real r1_27 = 430.0e3;         // ohm
+  real r1_tc1 = 0.0;            // 1/K
+  real r1_tc2 = 0.0;            // 1/K^2
   real r2_27 = 372.0e3;         // ohm
-  real r_tc1 = 0.0;             // 1/K
-  real r_tc2 = 0.0;             // 1/K^2
+  real r2_tc1 = 0.0;            // 1/K
+  real r2_tc2 = 0.0;            // 1/K^2
 
-  // trim steps as fractions of i1
-  real istep_add = 0.0625;
-  real istep_sub = 0.0625;
+  // trim steps
+  real istep_add = 0.0625;      // of i1
+  real istep_add_tc1 = 0.0;     // 1/K
+  real istep_add_tc2 = 0.0;     // 1/K^2
+  real istep_sub = 0.0625;      // of i1
+  real istep_sub_tc1 = 0.0;     // 1/K
+  real istep_sub_tc2 = 0.0;     // 1/K^2
 
-  // parameter file
+  string names [PARAMETERS] = '{
+    "i1_27", "i1_tc1", "i1_tc2", "i1_tc3", "i1_line", "vdd_nom",
+    "vdd_off", "vdd_full", "supply_knee", "s1", "s1_tc1", "s1_line",
+    "s2", "s2_tc1", "s2_line", "is_27", "nf", "xti",
+    "eg", "r1_27", "r1_tc1", "r1_tc2", "r2_27", "r2_tc1",
+    "r2_tc2", "istep_add", "istep_add_tc1", "istep_add_tc2", "istep_sub", "istep_sub_tc1",
+    "istep_sub_tc2"
+  };
+
+  // parameter file, or the built-in values without +model_params
   task automatic read_parameters();
     string path;
     string line;
@@ -72,25 +84,26 @@ module waver_trim_model (
     int index;
     bit [PARAMETERS-1:0] given;
 
+    if (!$value$plusargs("model_params=%s", path)) return;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "waver_trim_model: cannot open %s", path);
     given = '0;
     number = 0;
-    if ($value$plusargs("model_params=%s", path)) begin
-      file = $fopen(path, "r");
-      if (file == 0) $fatal(1, "waver_trim_model: cannot open %s", path);
-      while ($fgets(line, file) != 0) begin
-        number++;
-        name = "";
-        rest = "";
-        fields = $sscanf(line, "%s %f %s", name, value, rest);
-        if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
-        if (fields == 3 && rest.substr(0, 0) != "#")
-          $fatal(1, "waver_trim_model: %s:%0d: more than one value after %s", path, number, name);
-        if (fields < 2) $fatal(1, "waver_trim_model: %s:%0d: no number after %s", path, number, name);
-        index = -1;
-        for (int i = 0; i < PARAMETERS; i++) if (names[i] == name) index = i;
-        if (index < 0) $fatal(1, "waver_trim_model: %s:%0d: unknown parameter %s", path, number, name);
-        given[index] = 1;
-        case (index)
+    while ($fgets(line, file) != 0) begin
+      number++;
+      name = "";
+      rest = "";
+      fields = $sscanf(line, "%s %f %s", name, value, rest);
+      if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+      if (fields == 3 && rest.substr(0, 0) != "#")
+        $fatal(1, "waver_trim_model: %s:%0d: more than one value after %s", path, number, name);
+      if (fields < 2) $fatal(1, "waver_trim_model: %s:%0d: no number after %s", path, number, name);
+      index = -1;
+      for (int i = 0; i < PARAMETERS; i++) if (names[i] == name) index = i;
+      if (index < 0) $fatal(1, "waver_trim_model: %s:%0d: unknown parameter %s", path, number, name);
+      if (given[index]) $fatal(1, "waver_trim_model: %s:%0d: %s given twice", path, number, name);
+      given[index] = 1;
+      case (index)
           0: i1_27 = value;
           1: i1_tc1 = value;
           2: i1_tc2 = value;
@@ -101,29 +114,34 @@ module waver_trim_model (
           7: vdd_full = value;
           8: supply_knee = value;
           9: s1 = value;
-          10: s1_line = value;
-          11: s1_tc1 = value;
+          10: s1_tc1 = value;
+          11: s1_line = value;
           12: s2 = value;
-          13: s2_line = value;
-          14: s2_tc1 = value;
+          13: s2_tc1 = value;
+          14: s2_line = value;
           15: is_27 = value;
           16: nf = value;
           17: xti = value;
           18: eg = value;
           19: r1_27 = value;
-          20: r2_27 = value;
-          21: r_tc1 = value;
-          22: r_tc2 = value;
-          23: istep_add = value;
-          24: istep_sub = value;
-        endcase
-      end
-      $fclose(file);
-      for (int i = 0; i < PARAMETERS; i++)
-        if (!given[i]) $fatal(1, "waver_trim_model: %s has no %s", path, names[i]);
-      if (i1_27 <= 0.0 || is_27 <= 0.0 || nf <= 0.0 || r1_27 <= 0.0 || r2_27 <= 0.0 || vdd_full <= vdd_off)
-        $fatal(1, "waver_trim_model: %s: a current, resistance or supply bound is out of range", path);
+          20: r1_tc1 = value;
+          21: r1_tc2 = value;
+          22: r2_27 = value;
+          23: r2_tc1 = value;
+          24: r2_tc2 = value;
+          25: istep_add = value;
+          26: istep_add_tc1 = value;
+          27: istep_add_tc2 = value;
+          28: istep_sub = value;
+          29: istep_sub_tc1 = value;
+          30: istep_sub_tc2 = value;
+      endcase
     end
+    $fclose(file);
+    for (int i = 0; i < PARAMETERS; i++)
+      if (!given[i]) $fatal(1, "waver_trim_model: %s has no %s", path, names[i]);
+    if (i1_27 <= 0.0 || is_27 <= 0.0 || nf <= 0.0 || r1_27 <= 0.0 || r2_27 <= 0.0 || vdd_full <= vdd_off)
+      $fatal(1, "waver_trim_model: %s: a current, resistance, nf or supply bound is out of range", path);
   endtask
 
   function automatic int ones(input logic [3:0] bits);
@@ -143,6 +161,7 @@ module waver_trim_model (
   // node solution
   function automatic real node_voltage(input real volts, input real celsius, input int n_add, input int n_sub);
     real kelvin, ratio, dt, vt, i1, i4, iq_source, trim, is_t, r1, r2, ve, vr, iq;
+    real step_add, step_sub;
     kelvin = celsius + KELVIN;
     ratio = kelvin / (T_NOM_C + KELVIN);
     dt = celsius - T_NOM_C;
@@ -152,10 +171,12 @@ module waver_trim_model (
     if (i1 <= 0.0) return 0.0;
     i4 = s1 * (1.0 + s1_line * (volts - vdd_nom) + s1_tc1 * dt) * i1;
     iq_source = s2 * (1.0 + s2_line * (volts - vdd_nom) + s2_tc1 * dt) * i1;
-    trim = (n_add * istep_add - n_sub * istep_sub) * i1;
+    step_add = istep_add * (1.0 + dt * (istep_add_tc1 + dt * istep_add_tc2));
+    step_sub = istep_sub * (1.0 + dt * (istep_sub_tc1 + dt * istep_sub_tc2));
+    trim = (n_add * step_add - n_sub * step_sub) * i1;
     is_t = is_27 * ratio ** (xti / nf) * $exp((ratio - 1.0) * eg / (nf * vt));
-    r1 = r1_27 * (1.0 + dt * (r_tc1 + dt * r_tc2));
-    r2 = r2_27 * (1.0 + dt * (r_tc1 + dt * r_tc2));
+    r1 = r1_27 * (1.0 + dt * (r1_tc1 + dt * r1_tc2));
+    r2 = r2_27 * (1.0 + dt * (r2_tc1 + dt * r2_tc2));
 
     // fixed-point iteration, loop gain about 0.07
     // ln(1 + iq/is) keeps ve at zero when the branch carries no current
