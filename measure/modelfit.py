@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import least_squares
 
 from measure.errors import MeasureError, finite_scalar, finite_vector, same_length
 
@@ -94,12 +94,18 @@ def fit_supply(vdd, values, vdd_nom):
     return intercept, slope / intercept
 
 
+def collapse_share(vdd, vdd_off, vdd_full, knee):
+    """Supply share of the model: zero up to vdd_off, 1 - (1 - rise)^knee up to vdd_full, then one."""
+    rise = np.clip((np.asarray(vdd, dtype=float) - vdd_off) / (vdd_full - vdd_off), 0.0, 1.0)
+    return np.where(rise > 0.0, 1.0 - (1.0 - rise) ** knee, 0.0)
+
+
 def fit_collapse(vdd, current, full_current):
     """vdd_off, vdd_full and the knee exponent of the supply share of a current.
 
     full_current is what the current would be at each supply if it had not collapsed (its line
-    fit). vdd_off is the highest supply below which the share stays under 1 %, vdd_full the lowest
-    above which it stays within 1 % of one, and between them the share is 1 - (1 - rise)^knee.
+    fit). vdd_off is the last supply of the sweep at which the share is still under 1 %, and
+    vdd_full and the knee are fitted by least squares to the share above it.
     """
     supply = finite_vector("vdd", vdd, minimum=4)
     amps = finite_vector("current", current, minimum=4)
@@ -111,30 +117,26 @@ def fit_collapse(vdd, current, full_current):
         raise MeasureError("full_current must be positive")
 
     share = amps / full
-    low = np.flatnonzero(share < COLLAPSED)
-    high = np.flatnonzero(np.abs(share - 1.0) > COLLAPSED)
-    if low.size == 0 or low[0] != 0:
+    if share[0] >= COLLAPSED:
         raise MeasureError("the current has not collapsed at the lowest supply of the sweep")
-    if high.size == 0 or high[-1] == share.size - 1:
+    if abs(share[-1] - 1.0) > COLLAPSED:
         raise MeasureError("the current does not reach its full value at the top of the sweep")
-    # the last collapsed point of the first run below 1 %, and the first point of the last run at one
     off_index = int(np.flatnonzero(share >= COLLAPSED)[0]) - 1
-    full_index = int(high[-1]) + 1
-    if full_index <= off_index + 1:
-        raise MeasureError("the current rises from collapsed to full between two points of the sweep")
-    vdd_off, vdd_full = float(supply[off_index]), float(supply[full_index])
+    vdd_off = float(supply[off_index])
+    above = slice(off_index + 1, None)
 
-    inside = slice(off_index + 1, full_index)
-    rise = (supply[inside] - vdd_off) / (vdd_full - vdd_off)
-    target = share[inside]
+    def misfit(values):
+        return collapse_share(supply[above], vdd_off, values[0], values[1]) - share[above]
 
-    def misfit(knee):
-        return float(np.sum((1.0 - (1.0 - rise) ** knee - target) ** 2))
-
-    best = minimize_scalar(misfit, bounds=(0.1, 50.0), method="bounded", options={"xatol": 1e-6})
+    first_full = float(supply[np.flatnonzero(np.abs(share - 1.0) > COLLAPSED)[-1] + 1])
+    best = least_squares(
+        misfit, x0=[first_full, 2.0],
+        bounds=([supply[off_index + 1], 0.1], [supply[-1], 50.0]),
+        xtol=1e-12, ftol=1e-12,
+    )
     if not best.success:
-        raise MeasureError(f"the knee fit did not converge: {best.message}")
-    return vdd_off, vdd_full, float(best.x)
+        raise MeasureError(f"the collapse fit did not converge: {best.message}")
+    return vdd_off, float(best.x[0]), float(best.x[1])
 
 
 def worst_difference(model, reference):

@@ -21,46 +21,48 @@ module waver_trim_model (
 
   wt_decoder decoder (.rst_n, .code, .add_n, .sub);
 
+  // built-in values, fitted by the model bench at the typical corner
+
   // ptat current and its supply dependence
-  real i1_27 = 0.5e-6;          // A, at vdd_nom
-  real i1_tc1 = 3.3e-3;         // 1/K
-  real i1_tc2 = 0.0;            // 1/K^2
-  real i1_tc3 = 0.0;            // 1/K^3
-  real i1_line = 0.0;           // 1/V, around vdd_nom
-  real vdd_nom = 1.2;           // V
-  real vdd_off = 0.45;          // V, no current below
-  real vdd_full = 0.75;         // V, full current above
-  real supply_knee = 2.0;       // shape of the rise between the two
+  real i1_27 = 4.68428e-07;          // A, at vdd_nom
+  real i1_tc1 = 0.00545257;          // 1/K
+  real i1_tc2 = 1.12128e-05;         // 1/K^2
+  real i1_tc3 = 1.81101e-08;         // 1/K^3
+  real i1_line = 0.000662144;        // 1/V, around vdd_nom
+  real vdd_nom = 1.2;                // V
+  real vdd_off = 0.27;               // V, no current below
+  real vdd_full = 0.633234;          // V, full current above
+  real supply_knee = 0.675289;       // shape of the rise between the two
 
   // mirror ratios into vref and ve
-  real s1 = 2.0;
-  real s1_tc1 = 0.0;            // 1/K
-  real s1_line = 0.0;           // 1/V
-  real s2 = 2.0;
-  real s2_tc1 = 0.0;            // 1/K
-  real s2_line = 0.0;           // 1/V
+  real s1 = 2.00022;
+  real s1_tc1 = 1.28445e-06;         // 1/K
+  real s1_line = 0.000139446;        // 1/V
+  real s2 = 2.00016;
+  real s2_tc1 = 1.57067e-06;         // 1/K
+  real s2_line = 0.000272631;        // 1/V
 
   // diode-connected npn13G2
-  real is_27 = 1.0e-17;         // A
-  real nf = 1.0;
-  real xti = 3.0;
-  real eg = 1.0;                // eV
+  real is_27 = 1.32386e-17;          // A
+  real nf = 1.0271;
+  real xti = 4.00954;
+  real eg = 0.984895;                // eV
 
   // rhigh stacks
-  real r1_27 = 430.0e3;         // ohm
-  real r1_tc1 = 0.0;            // 1/K
-  real r1_tc2 = 0.0;            // 1/K^2
-  real r2_27 = 372.0e3;         // ohm
-  real r2_tc1 = 0.0;            // 1/K
-  real r2_tc2 = 0.0;            // 1/K^2
+  real r1_27 = 448279;               // ohm
+  real r1_tc1 = -0.0023;             // 1/K
+  real r1_tc2 = 2.10001e-06;         // 1/K^2
+  real r2_27 = 388509;               // ohm
+  real r2_tc1 = -0.0023;             // 1/K
+  real r2_tc2 = 2.09999e-06;         // 1/K^2
 
   // trim steps
-  real istep_add = 0.0625;      // of i1
-  real istep_add_tc1 = 0.0;     // 1/K
-  real istep_add_tc2 = 0.0;     // 1/K^2
-  real istep_sub = 0.0625;      // of i1
-  real istep_sub_tc1 = 0.0;     // 1/K
-  real istep_sub_tc2 = 0.0;     // 1/K^2
+  real istep_add = 0.0631138;        // of i1
+  real istep_add_tc1 = 4.35421e-05;  // 1/K
+  real istep_add_tc2 = 8.6535e-07;   // 1/K^2
+  real istep_sub = 0.0600856;        // of i1
+  real istep_sub_tc1 = -0.000769768; // 1/K
+  real istep_sub_tc2 = -1.0357e-07;  // 1/K^2
 
   string names [PARAMETERS] = '{
     "i1_27", "i1_tc1", "i1_tc2", "i1_tc3", "i1_line", "vdd_nom",
@@ -149,13 +151,12 @@ module waver_trim_model (
     for (int i = 0; i < 4; i++) if (bits[i] === 1'b1) ones++;
   endfunction
 
-  // supply share of the ptat current, zero below vdd_off
+  // supply dependence of the ptat current, zero up to vdd_off
   function automatic real supply_share(input real volts);
     real rise;
     if (volts <= vdd_off) return 0.0;
-    if (volts >= vdd_full) return 1.0 + i1_line * (volts - vdd_nom);
-    rise = (volts - vdd_off) / (vdd_full - vdd_off);
-    return (1.0 + i1_line * (vdd_full - vdd_nom)) * (1.0 - (1.0 - rise) ** supply_knee);
+    rise = volts >= vdd_full ? 1.0 : (volts - vdd_off) / (vdd_full - vdd_off);
+    return (1.0 - (1.0 - rise) ** supply_knee) * (1.0 + i1_line * (volts - vdd_nom));
   endfunction
 
   // node solution

@@ -1,0 +1,190 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.modelfit import (  # noqa: E402
+    collapse_share,
+    fit_collapse,
+    fit_npn_law,
+    fit_supply,
+    fit_temperature,
+    npn_ve,
+    read_parameters,
+    worst_difference,
+    write_parameters,
+)
+
+CASES = ROOT / "tests" / "cases"
+LAW = {"is_27": 2.0e-17, "nf": 1.03, "xti": 4.0, "eg": 0.98}
+
+
+def law_grid():
+    temps, currents = np.meshgrid([-10.0, 20.0, 50.0, 90.0], [0.3e-6, 0.6e-6, 1.2e-6])
+    return temps.ravel(), currents.ravel()
+
+
+# npn law
+
+
+def test_npn_law_recovered():
+    temps, currents = law_grid()
+    fitted, residual = fit_npn_law(temps, currents, npn_ve(LAW, temps, currents))
+    assert residual < 1e-12
+    assert fitted["is_27"] == pytest.approx(LAW["is_27"], rel=1e-6)
+    for name in ("nf", "xti", "eg"):
+        assert fitted[name] == pytest.approx(LAW[name], rel=1e-8)
+
+
+def test_npn_law_residual_reports_a_bent_point():
+    temps, currents = law_grid()
+    ve = npn_ve(LAW, temps, currents)
+    ve[3] += 1e-3
+    _, residual = fit_npn_law(temps, currents, ve)
+    assert 0.5e-3 < residual < 1e-3
+
+
+@pytest.mark.parametrize(
+    "temps, currents, ve",
+    [
+        ([27.0] * 6, [1e-7, 2e-7, 3e-7, 1e-7, 2e-7, 3e-7], [0.6] * 6),
+        ([-10.0, 27.0, 90.0, 90.0], [1e-7, -2e-7, 3e-7, 4e-7], [0.7, 0.65, 0.6, 0.61]),
+        ([-10.0, 27.0, 90.0, 90.0], [1e-7, 2e-7, 3e-7, 4e-7], [0.7, np.nan, 0.6, 0.61]),
+        ([-10.0, 27.0, 90.0], [1e-7, 2e-7, 3e-7, 4e-7], [0.7, 0.65, 0.6, 0.61]),
+        ([-10.0, 27.0, 90.0, 90.0], [1e-7, 2e-7, 3e-7, 4e-7], ["0.7", "x", "0.6", "0.61"]),
+    ],
+)
+def test_npn_law_rejects_bad_input(temps, currents, ve):
+    with pytest.raises(MeasureError):
+        fit_npn_law(temps, currents, ve)
+
+
+# temperature and supply fits
+
+
+def test_temperature_polynomial_recovered():
+    temps = np.arange(90.0, -11.0, -5.0)
+    delta = temps - 27.0
+    values = 4.7e-7 * (1 + 5.4e-3 * delta + 1.1e-5 * delta**2 - 2e-8 * delta**3)
+    at_nominal, coefficients = fit_temperature(temps, values, 3)
+    assert at_nominal == pytest.approx(4.7e-7, rel=1e-9)
+    assert coefficients == pytest.approx([5.4e-3, 1.1e-5, -2e-8], rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "temps, values",
+    [([27.0, 27.0, 27.0], [1.0, 1.0, 1.0]), ([0.0, 27.0], [1.0, 1.0]), ([0.0, 27.0, 50.0], [1.0, np.inf, 1.0])],
+)
+def test_temperature_fit_rejects_bad_input(temps, values):
+    with pytest.raises(MeasureError):
+        fit_temperature(temps, values, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_slope_sign_and_order(order):
+    supplies = np.array([1.08, 1.2, 1.32])[::order]
+    rising = 2.0 * (1 + 0.01 * (supplies - 1.2))
+    assert fit_supply(supplies, rising, 1.2) == pytest.approx((2.0, 0.01), rel=1e-9)
+    falling = 2.0 * (1 - 0.01 * (supplies - 1.2))
+    assert fit_supply(supplies, falling, 1.2) == pytest.approx((2.0, -0.01), rel=1e-9)
+
+
+def test_supply_fit_needs_two_supplies():
+    with pytest.raises(MeasureError):
+        fit_supply([1.2, 1.2], [1.0, 1.0], 1.2)
+
+
+# supply collapse
+
+
+def collapse_curve(off, full, knee):
+    supplies = np.round(np.arange(0.0, 1.3201, 0.01), 6)
+    rise = np.clip((supplies - off) / (full - off), 0.0, 1.0)
+    share = np.where(supplies <= off, 0.0, 1.0 - (1.0 - rise) ** knee)
+    return supplies, 3e-7 * share, np.full(supplies.shape, 3e-7)
+
+
+def test_collapse_share_by_hand():
+    share = collapse_share([0.0, 0.35, 0.575, 0.8, 1.2], 0.35, 0.8, 2.0)
+    assert share == pytest.approx([0.0, 0.0, 0.75, 1.0, 1.0], abs=1e-12)
+
+
+def test_collapse_recovered():
+    supplies, current, full = collapse_curve(0.35, 0.8, 1.5)
+    off, top, knee = fit_collapse(supplies, current, full)
+    assert off == pytest.approx(0.35, abs=1e-9)
+    assert top == pytest.approx(0.8, abs=1e-6)
+    assert knee == pytest.approx(1.5, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "edit",
+    ["never_collapses", "never_full", "descending"],
+)
+def test_collapse_rejects_bad_input(edit):
+    supplies, current, full = collapse_curve(0.35, 0.8, 1.5)
+    if edit == "never_collapses":
+        current = current + 0.1 * full
+    elif edit == "never_full":
+        current = 0.5 * current
+    else:
+        supplies = supplies[::-1]
+    with pytest.raises(MeasureError):
+        fit_collapse(supplies, current, full)
+
+
+# worst difference
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_difference_both_orders(flip):
+    model = np.array([0.520, 0.545, 0.570])
+    circuit = np.array([0.5205, 0.5420, 0.5701])
+    if flip:
+        model, circuit = circuit, model
+    error, index = worst_difference(model, circuit)
+    assert error == pytest.approx(3e-3, abs=1e-12)
+    assert index == 1
+
+
+def test_worst_difference_rejects_unequal_lengths():
+    with pytest.raises(MeasureError):
+        worst_difference([0.5, 0.5], [0.5])
+
+
+# parameter file
+
+
+def test_parameter_file_round_trip(tmp_path):
+    values = {"i1_27": 4.7e-7, "nf": 1.027, "r1_tc1": -0.0023}
+    write_parameters(tmp_path / "params.txt", values)
+    assert read_parameters(tmp_path / "params.txt") == pytest.approx(values, rel=1e-11)
+
+
+def test_parameter_file_typed_case():
+    values = read_parameters(CASES / "model_loaded.txt")
+    assert len(values) == 31
+    assert values["r2_27"] == 388500.0
+
+
+@pytest.mark.parametrize("name", ["model_garbled.txt", "model_absent.txt"])
+def test_parameter_file_rejects_bad_input(name):
+    with pytest.raises(MeasureError):
+        read_parameters(CASES / name)
+
+
+def test_parameter_file_rejects_a_name_twice(tmp_path):
+    path = tmp_path / "twice.txt"
+    path.write_text("nf 1.0\nnf 1.1\n")
+    with pytest.raises(MeasureError):
+        read_parameters(path)
+
+
+def test_parameter_writer_rejects_nan(tmp_path):
+    with pytest.raises(MeasureError):
+        write_parameters(tmp_path / "params.txt", {"nf": float("nan")})
