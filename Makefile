@@ -9,6 +9,7 @@ all: typical
 
 include logic/logic.mk
 include layout/layout.mk
+include model/model.mk
 
 typical: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	@for bench in $(TYPICAL_BENCHES); do \

@@ -57,7 +57,8 @@ TCA_STATES = {
 }
 
 # the ptat block with its bias and start-up, loaded by exactly one wt_ctat, wt_out and wt_tca,
-# because the gate current of the trim array's 51 pmos units on pg alone moves I1 by about 1 %.
+# because the gate current of the pmos units of wt_tca into pg (2.5 nA at typical, 27 C) alone
+# moves I1 by 0.8 %.
 # wt_ctat drives its own npn13G2, wt_out and wt_tca work into vref held at its typical value, and
 # ve of wt_out follows the ctat branch through a unity buffer, so that R2 loads nothing here.
 # One copy for each state of wt_tca: every switch off, every add unit on, every subtract unit on.
@@ -115,11 +116,8 @@ xctat vdd 0 vdd vdd ve wt_ctat
 iforce 0 ve {first}
 """
 
-def block_includes():
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise runlog.BenchError("SIGNOFF_HEADER is not set")
-    lines = [f".include {header}"]
+def block_includes(header):
+    lines = [f".include {Path(header).resolve()}"]
     for block in BLOCKS:
         path = ROOT / "ip" / f"{block}.sp"
         if not path.is_file():
@@ -128,14 +126,14 @@ def block_includes():
     return lines
 
 
-def run_block(folder, name, body, analysis, vectors):
+def run_block(folder, header, name, body, analysis, vectors):
     """One block deck through the trim bench's option sets; its wrdata file."""
     result = folder / f"{name}.txt"
     for attempt, options in enumerate(RETRY_OPTIONS):
         deck = folder / f"{name}_{attempt}.sp"
         deck.write_text("\n".join([
             f"waver-trim model parameters, {name}",
-            *block_includes(),
+            *block_includes(header),
             f".option {options}" if options else "",
             body,
             ".control",
@@ -172,14 +170,15 @@ def sweep_points(first, last, step):
     return first + step * np.arange(count)
 
 
-def block_parameters(folder):
+def block_parameters(folder, header):
+    """The model's parameters from block simulations with the corner models of header."""
     params = {}
 
     # mirrors, resistors and steps over temperature and supply
     temps = sweep_points(BLOCK_HOT, BLOCK_COLD, -BLOCK_STEP)
     step = BLOCK_SUPPLIES[1] - BLOCK_SUPPLIES[0]
     blocks = run_block(
-        folder, "blocks",
+        folder, header, "blocks",
         block_deck(),
         f"dc vsupply {BLOCK_SUPPLIES[0]} {BLOCK_SUPPLIES[-1]} {step:.6g} temp {BLOCK_HOT} {BLOCK_COLD} {-BLOCK_STEP}",
         block_vectors(),
@@ -229,7 +228,7 @@ def block_parameters(folder):
     currents = sweep_points(first, last, increment)
     npn_temps = sweep_points(BLOCK_HOT, BLOCK_COLD, -NPN_STEP)
     npn = run_block(
-        folder, "npn",
+        folder, header, "npn",
         NPN_DECK.format(vdd_nom=VDD_NOM, first=first),
         f"dc iforce {first:.6g} {last:.6g} {increment:.6g} temp {BLOCK_HOT} {BLOCK_COLD} {-NPN_STEP}",
         ("v(ve)",),
@@ -249,7 +248,7 @@ def block_parameters(folder):
     supplies = sweep_points(0.0, BLOCK_SUPPLIES[-1], COLLAPSE_STEP)
     probe = I1_PROBE.format(state="off")
     collapse = run_block(
-        folder, "collapse", COLLAPSE.format(vdd=BLOCK_SUPPLIES[-1]),
+        folder, header, "collapse", COLLAPSE.format(vdd=BLOCK_SUPPLIES[-1]),
         f"dc vsupply {BLOCK_SUPPLIES[-1]} 0 {-COLLAPSE_STEP}", (probe,),
     )
     scale, current = collapse.vector(probe.lower())
@@ -314,11 +313,12 @@ def circuit_points(folder):
 
 def main():
     folder = runlog.run_dir()
-    if not os.environ.get("SIGNOFF_NETLIST"):
-        raise runlog.BenchError("SIGNOFF_NETLIST is not set")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not os.environ.get("SIGNOFF_NETLIST"):
+        raise runlog.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     write_init(folder)
 
-    params, npn_residual = block_parameters(folder)
+    params, npn_residual = block_parameters(folder, header)
     parameter_file = folder / "model_params.txt"
     write_parameters(parameter_file, params)
     model = model_points(folder, parameter_file)

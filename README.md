@@ -41,6 +41,8 @@ Every bench of the whole reference runs with the drawn core as extracted (Magic'
 | phase margin of the follower loop | at least 45 degrees (own row 60) | 76.7 degrees | tt |
 | trim step at 27 C, add and subtract apart | none | 6.37 to 6.63 and 5.80 to 6.49 mV | |
 
+The real-number model's agreement with the extracted core (row model_agree, at most 2 mV over eight codes, -10, 27 and 90 C and 0, 1.08 and 1.32 V) is 0.152, 0.145 and 0.218 mV at tt, slow and fast, from `make model-bench` (doc/model.rst), not from that rehearsal.
+
 The rows at the typical corner alone (VREF, supply current, TC after trim), the cascode margins, line regulation at -10 and 90 C, PSRR and the code-change rows are in the report of that run, build/signoff/waver_trim/report.json. Rows not met or not built yet are listed in signoff/pending with their reasons, among them PSRR at 100 kHz (a stretch row, 35.9 dB at tt from `signoff sim signoff/waver_trim.toml psrr --corner tt` on the extracted core) and two crossings of the ranges recorded in doc/crossings.rst.
 
 ![layout of wt_core](doc/layout.png)
@@ -67,6 +69,14 @@ make doc/layout.png # the picture of the layout (layout/plot.py)
 
 Every bench of signoff/waver_trim.toml simulates the extracted core, build/layout/wt_core.extracted.spice: Magic's netlist with selft=0 added to the npn13G2 and the nets inside the blocks named as in the schematic (xptat.d1), so that probes such as v(xdut.xcore.xptat.d1) work on both views.
 
+model/waver_trim_model.sv is the real-number model for chip-level simulation (doc/model.rst). Its records take longer than CI allows:
+
+```
+make model-bench   # the model bench at tt, slow and fast, into build/model/sim
+make model-vref    # VREF of the model over temperature for the eight codes, against the extracted core
+make model-yield   # trim yield of 1000 model samples drawn from the block Monte Carlo at slow, 3-bit and 4-bit
+```
+
 `make step-mc` repeats the Monte Carlo that chose the trim step. The Python measurement code needs numpy and scipy, and the tests pytest.
 
 ## Repository
@@ -75,9 +85,10 @@ Every bench of signoff/waver_trim.toml simulates the extracted core, build/layou
 |---|---|
 | ip/ | one SPICE subcircuit per block, wt_core.sp and waver_trim.sp |
 | logic/ | wt_decoder.sv, its synthesis script and the SPICE writer for its netlist |
+| model/ | the real-number model, its testbench for the records, the records script and its make rules |
 | benches/ | ngspice decks and command benches |
-| measure/ | box TC, line regulation, settling, code-change kick, two-temperature trim |
+| measure/ | box TC, line regulation, settling, code-change kick, two-temperature trim, fits of the model parameters |
 | layout/ | the layout script of wt_core, its make rules, the extraction copy with selft=0, rules.py, plot.py |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending list |
 | tests/ | unit tests, cases/, faults/ |
-| doc/ | design review table, design failures, trim step, CPU time |
+| doc/ | design review table, design failures, trim step, CPU time, real-number model |
