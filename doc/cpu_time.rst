@@ -1,30 +1,36 @@
 CPU time
 ========
 
-The trim bench runs one DC temperature sweep per code and one operating point at 27 C per code, in a single ngspice process. The figures below were taken with /usr/bin/time around ``signoff sim signoff/waver_trim.toml trim --samples 0`` at one corner, and around the whole ``signoff run signoff/waver_trim.toml`` on this machine (8 cores), with other simulations sharing the cores.
+CI runs the unit tests, ``signoff run signoff/wt_core.toml`` (extraction, DRC, LVS, the core's VREF at three corners and the layout fault) and ``signoff run signoff/waver_trim.toml`` (every bench at tt, slow and fast, the mismatch samples and three planted faults). The trim bench is the largest part: 83 runs (40 samples at slow, 40 at tt and the three nominal corners), each an ngspice process for every code with one DC temperature sweep from 90 down to −10 C in 1 C steps.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - User CPU
+     - CPU
      - Wall
-   * - trim bench, one nominal sample, tt
-     - 11 s
-     - 11 s
-   * - trim bench, one nominal sample, slow, 1.08 V
-     - 37 s
-     - 37 s
-   * - signoff run, whole, every row and the planted fault
-     - 62 min
-     - 10.1 min
-   * - .ci/run on a clean clone with an empty HOME, unit tests and the whole signoff run
-     - 65 min
-     - 11.5 min
+   * - ``bash .ci/run`` on a clean clone of 10c40be, empty HOME, CI=true, 8 cores, with a model record run sharing three of them for part of the time
+     - 49.1 min (2,912 s user, 32 s system)
+     - 9.3 min (558 s)
+   * - ``make core-signoff`` (signoff/wt_core.toml)
+     - 42 s
+     - 24 s
+   * - ``signoff sim signoff/waver_trim.toml trim --corner tt --samples 0``
+     - 22 s
+     - 21 s
+   * - ``signoff sim signoff/waver_trim.toml trim --corner slow --samples 40`` (81 runs of both trim rows at slow)
+     - 27.6 min
+     - 3.7 min
+   * - ``signoff sim signoff/waver_trim.toml model --corner tt --samples 0``
+     - 70 s
+     - 70 s
+   * - ``signoff sim signoff/waver_trim.toml flow --corner tt --samples 0``
+     - 45 s
+     - 49 s
 
-The whole run holds 83 trim runs (40 samples at slow, 40 at tt and three nominal corners), 80 start-up transients and the other benches. The CI run adds the decoder synthesis and the unit tests, which take a few seconds.
+The CPU time of the whole run is under the 150 minutes kept for a machine with 2 cores, on which the same CPU time spread over both cores comes to about 25 minutes. The figures were measured with /usr/bin/time.
 
-Extracted core
---------------
+Earlier figures
+---------------
 
-With the drawn core extracted, every trim sample took 110 s on average at slow, 1.08 V, and 114 to 225 s at tt, in a ``bash .ci/run`` rehearsal on a clean clone with other simulations sharing the cores (command logs of build/signoff/waver_trim/spec/trim). The same sample on the schematic took 105 s, and 37 s on the first schematic. The longer series stacks of the start-up and the dump-node replicas of wt_tca slow every operating point, and the extracted core doubles it. A 1e15 ohm shunt on every node (rshunt) and a shorter start-up injector stack brought one extracted sample from 219 to 127 s. The whole ``bash .ci/run`` rehearsal on a clean clone (empty HOME, CI=true, 8 cores, crossings runs sharing the cores) took 56 min of wall time (3361 s) and 374 CPU minutes (22,415 s user, 35 s system), and ended SIGNOFF OPEN with wt_core at SIGNOFF PASS. That is over the 150 CPU minutes kept for a 2-core machine and over the 30-minute aim, which stands in the pending list. In the same run 7 of the 40 trim samples at tt failed every solver option set, so the stretch row tc_stretch was not measured there.
+With the core first drawn and extracted, every trim sample took 110 to 225 s, and the same clean-clone run took 56 min of wall time and 374 CPU minutes (22,415 s user), with other simulations sharing the cores. Nearly all of it was operating points from scratch with 500 Newton iterations a gmin step. The design failure note Operating point at 1.08 V describes the change to 20 iterations, one process a code and the sweep that holds 27 C, which brought a trim sample to about 20 s. The first schematic, before the core was drawn, took 11 s a trim sample at tt and 37 s at slow, and the whole run 62 CPU minutes.

@@ -19,17 +19,17 @@ Review of the plan
      - Model at code 0, -10 C. R2 draws 46 % of the CTAT branch current at -10 C and 28 % at 27 C, so a VE taken from wt_ctat alone reads 14 mV high and the model's VREF 7.6 to 9.3 mV high. Each step also moves VE through R2 and the diode's 53 kohm, which leaves 1.7 mV at code 0 even with VE fitted at code 4. Sizing from a stiff VE would have put R2 2.6 steps off centre.
      - fatal (model_agree)
      - The model solves the ve and vref nodes with IS(T) and nf fitted from wt_ctat under a swept forced current, with separate add and subtract steps. R1, R2 and R3 were sized on the transistor core, whose R2 loads the diode as in the circuit.
-     - Sizing: trim bench, tc_code4_ppm at every corner. Model: not built yet. The model_agree row and a unit test of the model's node solution against a hand-solved case come with the model, and stand in the pending list until then.
+     - Sizing: trim bench, tc_code4_ppm at every corner. Model: model bench, model_agree at every corner (eight codes at -10, 27 and 90 C and at 0, 1.08 and 1.32 V), and tests/test_model.py, which checks the node solution against a hand-solved case.
    * - 2
      - Typical corner with a trim clock left running at 50 MHz. Ten registers draw 9 to 13 uA, against the 8 uA limit.
      - fatal (idd_typ)
      - The IP holds no register and no clock. wt_decoder is combinational and rst_n forces code 4.
-     - idd_typ, op bench with the decoder as sg13g2 cells. The logic bench comes with the model.
+     - idd_typ, op bench with the decoder as sg13g2 cells. logic bench (Icarus, around the real-number model).
    * - 3
      - A registered decode sampled the old code on the load edge, so the switches stayed one code late and a trim search read every code one window late.
      - serious
      - Removed with the register. The switches follow code directly.
-     - trim bench, steps_ok (VREF rises by one step per code at 27 C) at every corner and sample. The logic bench case that changes code once with rst_n high comes with the model.
+     - trim bench, steps_ok (VREF rises by one step per code at 27 C) at every corner and sample. The logic bench changes the code with rst_n high between every pair of codes and checks every gate.
    * - 4
      - The trim bench as transients, 83 runs of 11 transients each, about 6 CPU hours.
      - serious (CI time)
@@ -39,7 +39,7 @@ Review of the plan
      - Extracted core with the npn13G2 written with le and we only, so selft=1 returns and the thermal node stalls the solver at zero current and at cold. A stalled operating point falls back to a transient one without notice.
      - serious (startup_mc, line_reg)
      - Every bench reads its ngspice log and fails on a non-converged or transient operating point. The extraction with selft=0 on each npn13G2, and its test, come with the layout.
-     - Log check in every bench (benches/runlog.py). Extraction: not built yet, in the pending list.
+     - Log check in every bench (benches/runlog.py). The extraction copy with selft=0 (layout/selft.py) and tests/test_extracted.py.
    * - 6
      - wt_ptat at 90 C with MN2 under 4 UT of drain, which costs 2 % of I1.
      - minor
@@ -91,8 +91,8 @@ Second reading of the plan
    * - 13
      - The model has a vdd input but its output does not depend on the supply, so a chip simulation shows a valid reference with no supply.
      - serious (chip simulation)
-     - Not built yet. The model must take a supply dependence fitted from block simulations, with collapse below the working range, and its bench compares model and transistors at 0, 1.08 and 1.32 V with one parameter set per corner.
-     - Pending list, model row, which carries this rule.
+     - The model's PTAT current follows a supply dependence fitted from the PTAT block's simulation, zero below the supply where that block stops, so VREF is 0 V without a supply.
+     - model bench, which compares model and transistors at 0, 1.08 and 1.32 V with one parameter set per corner (model_agree).
 
 Findings of the design work
 ---------------------------

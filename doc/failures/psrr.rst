@@ -12,3 +12,5 @@ What was tried
 --------------
 
 A cap_cmim of 0.15 or 0.6 pF from vdd to pg raised slow by 0.05 and 0.2 dB only. The compensation capacitor of the follower loop goes to vss, because the same capacitor to vdd gave 16.9 dB at slow (see Stability of the follower loop). The row is a stretch row and stays in the pending list with its figures.
+
+The 1.35 pF output capacitor that came with the code-change kick (see Code change with rst_n high) lowers the output pole and raised the extracted core to 36.5 dB at tt, 35.2 dB at slow and 38.2 dB at fast, in the clean-clone CI run recorded in CPU time.
