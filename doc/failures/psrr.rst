@@ -8,9 +8,14 @@ Cause
 
 At 100 kHz pg must follow the supply for the PMOS mirror to hold its current. Every capacitance from pg and from the nodes of the add chains to vss makes them lag the supply, and the current error reaches vref through R1 and R2. Removing only the 16 fF wiring estimate on pg brought slow back to 41.6 dB. On the drawn core the capacitance is spread over pg and the add-chain nodes, and no single net carries it. Keeping the pc, pg and vdd trunks apart from the other nets and putting NWell under the trunks in the PMOS region raised the extracted core from 33.7 to 35.5 dB at tt.
 
-What was tried
---------------
+Attempts
+--------
 
-A cap_cmim of 0.15 or 0.6 pF from vdd to pg raised slow by 0.05 and 0.2 dB only. The compensation capacitor of the follower loop goes to vss, because the same capacitor to vdd gave 16.9 dB at slow (see Stability of the follower loop). The row is a stretch row and stays in the pending list with its figures.
+Each attempt was run with the psrr bench on the extracted core unless noted.
 
-The 1.35 pF output capacitor that came with the code-change kick (see Code change with rst_n high) lowers the output pole and raised the extracted core to 36.5 dB at tt, 35.2 dB at slow and 38.2 dB at fast, in the clean-clone CI run recorded in CPU time.
+1. The pc, pg and vdd trunks kept apart from the other nets, with NWell under the trunks in the PMOS region. tt rose from 33.7 to 35.5 dB.
+2. A cap_cmim of 0.15 or 0.6 pF from vdd to pg, so that pg follows the supply. slow rose by 0.05 and 0.2 dB only.
+3. The compensation capacitor of the follower loop to vdd in place of vss. slow fell to 16.9 dB (see Stability of the follower loop), so it goes to vss.
+4. The 1.35 pF output capacitor that came with the code-change kick (see Code change with rst_n high), which lowers the output pole. The extracted core gave 36.5 dB at tt, 35.2 dB at slow and 38.2 dB at fast, in the clean-clone CI run recorded in CPU time.
+
+The row is a stretch row and stays in the pending list with these figures. Reaching 40 dB at slow needs about 5 dB more, which none of these attempts came near.
