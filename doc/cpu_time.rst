@@ -12,6 +12,9 @@ CI runs the unit tests, ``signoff run signoff/wt_core.toml`` (extraction, DRC, L
    * - ``bash .ci/run`` on a clean clone of 10c40be, empty HOME, CI=true, 8 cores, with a model record run sharing three of them for part of the time
      - 49.1 min (2,912 s user, 32 s system)
      - 9.3 min (558 s)
+   * - the same on a clean clone of 1ba34f0 (the model's records, the datasheet and documents added), same figures in every row
+     - 51.0 min (3,028 s user, 32 s system)
+     - 9.0 min (537 s)
    * - ``make core-signoff`` (signoff/wt_core.toml)
      - 42 s
      - 24 s
