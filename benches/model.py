@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -48,6 +49,7 @@ ADD_UNITS = 3
 SUB_UNITS = 4
 
 I1_PROBE = "@n.xptat_{state}.xmp2.nsg13_lv_pmos[ids]"
+FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 
 # switch gates of wt_tca in each state: add_n0..2, sub0..3, high or low
 TCA_STATES = {
@@ -279,14 +281,20 @@ def model_points(folder, parameter_file):
         raise runlog.BenchError(f"the model run failed, see {folder / 'model.log'}")
 
     points = {}
-    for line in run.stdout.splitlines():
+    finished = 0
+    for line in (run.stdout + run.stderr).splitlines():
         tokens = line.split()
-        if not tokens or tokens[0] != "point":
+        if not tokens:
             continue
-        if len(tokens) != 5:
+        if FINISH.fullmatch(line.strip()):
+            finished += 1
+            continue
+        if tokens[0] != "point" or len(tokens) != 5:
             raise runlog.BenchError(f"model: unreadable line {line!r}")
         key = (int(tokens[1]), float(tokens[2]), float(tokens[3]))
         points[key] = float(tokens[4])
+    if finished != 1:
+        raise runlog.BenchError("model: the testbench did not reach its $finish once")
     expected = {(code, temp, vdd) for code in CODES for temp in TEMPERATURES for vdd in SUPPLIES}
     if set(points) != expected:
         raise runlog.BenchError(f"model: {len(points)} points printed, {len(expected)} expected")

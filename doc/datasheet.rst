@@ -84,7 +84,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``bash .ci/run`` on a clean clone of the commit that merged the model (10c40be), which ran ``signoff run signoff/waver_trim.toml`` and ended SIGNOFF PASS (run folders under build/signoff/waver_trim). Each transistor figure simulates the whole reference with the drawn core as extracted and wt_startup and the decoder as schematic. The corners are tt (1.2 V, 27 C), slow (ss, res, cap and hbt wcs, 1.08 V, −10 C) and fast (ff, bcs, 1.32 V, 90 C), and a row at −10 or 90 C keeps the corner's process and supply. Figures are for the nominal sample unless mismatch samples are named.
+Every figure below except the output resistance (see Application notes) comes from one ``bash .ci/run`` on a clean clone of the commit that merged the model (10c40be), which ran ``signoff run signoff/waver_trim.toml`` and ended SIGNOFF PASS (run folders under build/signoff/waver_trim). Each transistor figure simulates the whole reference with the drawn core as extracted and wt_startup and the decoder as schematic. The corners are tt (1.2 V, 27 C), slow (ss, res, cap and hbt wcs, 1.08 V, −10 C) and fast (ff, bcs, 1.32 V, 90 C), and a row at −10 or 90 C keeps the corner's process and supply. Figures are for the nominal sample unless mismatch samples are named.
 
 .. list-table::
    :header-rows: 1
