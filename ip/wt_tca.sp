@@ -1,123 +1,190 @@
-.subckt wt_tca vdd vss pg pc ng nc vref add_n0 add_n1 add_n2 sub0 sub1 sub2 sub3
+* typed out by ip/wt_tca.py, 7 add and 8 subtract units of I1/64
+
+.subckt wt_tca vdd vss pc ng nc vref add_n0 add_n1 add_n2 add_n3 add_n4 add_n5 add_n6 sub0 sub1 sub2 sub3 sub4 sub5 sub6 sub7
+
+* feed from ng, a quarter of mn1 at mn1's own drain voltage
+* the cascode is a quarter of mn1's, so at the same current density it leaves the feed where mn1 sits
+xmfn fn ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfnc pt nc fn vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pt diode, 4 pmos units in parallel
+xmpt_1 pt pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpt_2 pt pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpt_3 pt pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpt_4 pt pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* feed from pt into the nt diode, the same units under a cascode on pc
+* the cascode runs at the core cascodes' current density, so the feed keeps the core mirror's drain room
+xmfp_1 fp pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfp_2 fp pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfp_3 fp pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfp_4 fp pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfpc nt pc fp vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* nt diode, 4 nmos units in parallel
+* a unit this narrow runs twenty times mn1's current density, which keeps the diode above 5 ut at fast, 90 C
+xmnt_1 nt nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnt_2 nt nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnt_3 nt nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnt_4 nt nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * add unit 0
-* 16 pmos units in series give i1/16, the step
-xmpa0_1 a0_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_2 a0_2 pg a0_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_3 a0_3 pg a0_2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_4 a0_4 pg a0_3 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_5 a0_5 pg a0_4 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_6 a0_6 pg a0_5 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_7 a0_7 pg a0_6 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_8 a0_8 pg a0_7 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_9 a0_9 pg a0_8 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_10 a0_10 pg a0_9 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_11 a0_11 pg a0_10 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_12 a0_12 pg a0_11 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_13 a0_13 pg a0_12 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_14 a0_14 pg a0_13 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_15 a0_15 pg a0_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0_16 a0_16 pg a0_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa0c aout0 pc a0_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* minimum switches and dumps, because their channel and overlap charge reaches vref at each code change
-xmsa0 vref add_n0 aout0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmda0 adump add_n0 aout0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* 4 pmos units in series, cascoded on pc because vdd - vref follows the supply
+xmpa0_4 mpa0_3 pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa0_3 mpa0_2 pt mpa0_3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa0_2 mpa0_1 pt mpa0_2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa0_1 ca0 pt mpa0_1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa0c aout0 pc ca0 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsa0 vref add_n0 aout0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmda0 adump add_n0 aout0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* antenna diode of the code line, drawn beside the switch gates
+xdaa0 vss add_n0 dantenna w=0.78u l=0.78u
 
 * add unit 1
-xmpa1_1 a1_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_2 a1_2 pg a1_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_3 a1_3 pg a1_2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_4 a1_4 pg a1_3 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_5 a1_5 pg a1_4 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_6 a1_6 pg a1_5 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_7 a1_7 pg a1_6 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_8 a1_8 pg a1_7 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_9 a1_9 pg a1_8 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_10 a1_10 pg a1_9 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_11 a1_11 pg a1_10 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_12 a1_12 pg a1_11 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_13 a1_13 pg a1_12 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_14 a1_14 pg a1_13 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_15 a1_15 pg a1_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1_16 a1_16 pg a1_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa1c aout1 pc a1_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmsa1 vref add_n1 aout1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmda1 adump add_n1 aout1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmpa1_4 mpa1_3 pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa1_3 mpa1_2 pt mpa1_3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa1_2 mpa1_1 pt mpa1_2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa1_1 ca1 pt mpa1_1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa1c aout1 pc ca1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsa1 vref add_n1 aout1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmda1 adump add_n1 aout1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdaa1 vss add_n1 dantenna w=0.78u l=0.78u
 
 * add unit 2
-xmpa2_1 a2_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_2 a2_2 pg a2_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_3 a2_3 pg a2_2 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_4 a2_4 pg a2_3 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_5 a2_5 pg a2_4 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_6 a2_6 pg a2_5 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_7 a2_7 pg a2_6 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_8 a2_8 pg a2_7 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_9 a2_9 pg a2_8 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_10 a2_10 pg a2_9 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_11 a2_11 pg a2_10 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_12 a2_12 pg a2_11 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_13 a2_13 pg a2_12 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_14 a2_14 pg a2_13 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_15 a2_15 pg a2_14 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2_16 a2_16 pg a2_15 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmpa2c aout2 pc a2_16 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmsa2 vref add_n2 aout2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmda2 adump add_n2 aout2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmpa2_4 mpa2_3 pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa2_3 mpa2_2 pt mpa2_3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa2_2 mpa2_1 pt mpa2_2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa2_1 ca2 pt mpa2_1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa2c aout2 pc ca2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsa2 vref add_n2 aout2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmda2 adump add_n2 aout2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdaa2 vss add_n2 dantenna w=0.78u l=0.78u
+
+* add unit 3
+xmpa3_4 mpa3_3 pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa3_3 mpa3_2 pt mpa3_3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa3_2 mpa3_1 pt mpa3_2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa3_1 ca3 pt mpa3_1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa3c aout3 pc ca3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsa3 vref add_n3 aout3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmda3 adump add_n3 aout3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdaa3 vss add_n3 dantenna w=0.78u l=0.78u
+
+* add unit 4
+xmpa4_4 mpa4_3 pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa4_3 mpa4_2 pt mpa4_3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa4_2 mpa4_1 pt mpa4_2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa4_1 ca4 pt mpa4_1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa4c aout4 pc ca4 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsa4 vref add_n4 aout4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmda4 adump add_n4 aout4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdaa4 vss add_n4 dantenna w=0.78u l=0.78u
+
+* add unit 5
+xmpa5_4 mpa5_3 pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa5_3 mpa5_2 pt mpa5_3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa5_2 mpa5_1 pt mpa5_2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa5_1 ca5 pt mpa5_1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa5c aout5 pc ca5 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsa5 vref add_n5 aout5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmda5 adump add_n5 aout5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdaa5 vss add_n5 dantenna w=0.78u l=0.78u
+
+* add unit 6
+xmpa6_4 mpa6_3 pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa6_3 mpa6_2 pt mpa6_3 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa6_2 mpa6_1 pt mpa6_2 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa6_1 ca6 pt mpa6_1 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpa6c aout6 pc ca6 vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsa6 vref add_n6 aout6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmda6 adump add_n6 aout6 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdaa6 vss add_n6 dantenna w=0.78u l=0.78u
 
 * subtract unit 0
-* one nmos unit on ng carries i1/4, so 4 in series give i1/16
-xmnb0_1 b0_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb0_2 b0_2 ng b0_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb0_3 b0_3 ng b0_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb0_4 bout0 ng b0_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmss0 vref sub0 bout0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmds0 sdump sub0 bout0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* 4 nmos units in series, no cascode because the drain sits at vref or sdump
+xmns0_1 sout0 nt mns0_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns0_2 mns0_1 nt mns0_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns0_3 mns0_2 nt mns0_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns0_4 mns0_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss0 vref sub0 sout0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds0 sdump sub0 sout0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas0 vss sub0 dantenna w=0.78u l=0.78u
 
 * subtract unit 1
-xmnb1_1 b1_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb1_2 b1_2 ng b1_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb1_3 b1_3 ng b1_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb1_4 bout1 ng b1_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmss1 vref sub1 bout1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmds1 sdump sub1 bout1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmns1_1 sout1 nt mns1_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns1_2 mns1_1 nt mns1_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns1_3 mns1_2 nt mns1_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns1_4 mns1_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss1 vref sub1 sout1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds1 sdump sub1 sout1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas1 vss sub1 dantenna w=0.78u l=0.78u
 
 * subtract unit 2
-xmnb2_1 b2_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb2_2 b2_2 ng b2_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb2_3 b2_3 ng b2_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb2_4 bout2 ng b2_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmss2 vref sub2 bout2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmds2 sdump sub2 bout2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmns2_1 sout2 nt mns2_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns2_2 mns2_1 nt mns2_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns2_3 mns2_2 nt mns2_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns2_4 mns2_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss2 vref sub2 sout2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds2 sdump sub2 sout2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas2 vss sub2 dantenna w=0.78u l=0.78u
 
 * subtract unit 3
-xmnb3_1 b3_1 ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb3_2 b3_2 ng b3_1 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb3_3 b3_3 ng b3_2 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmnb3_4 bout3 ng b3_3 vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmss3 vref sub3 bout3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmds3 sdump sub3 bout3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmns3_1 sout3 nt mns3_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns3_2 mns3_1 nt mns3_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns3_3 mns3_2 nt mns3_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns3_4 mns3_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss3 vref sub3 sout3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds3 sdump sub3 sout3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas3 vss sub3 dantenna w=0.78u l=0.78u
+
+* subtract unit 4
+xmns4_1 sout4 nt mns4_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns4_2 mns4_1 nt mns4_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns4_3 mns4_2 nt mns4_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns4_4 mns4_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss4 vref sub4 sout4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds4 sdump sub4 sout4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas4 vss sub4 dantenna w=0.78u l=0.78u
+
+* subtract unit 5
+xmns5_1 sout5 nt mns5_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns5_2 mns5_1 nt mns5_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns5_3 mns5_2 nt mns5_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns5_4 mns5_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss5 vref sub5 sout5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds5 sdump sub5 sout5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas5 vss sub5 dantenna w=0.78u l=0.78u
+
+* subtract unit 6
+xmns6_1 sout6 nt mns6_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns6_2 mns6_1 nt mns6_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns6_3 mns6_2 nt mns6_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns6_4 mns6_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss6 vref sub6 sout6 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds6 sdump sub6 sout6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas6 vss sub6 dantenna w=0.78u l=0.78u
+
+* subtract unit 7
+xmns7_1 sout7 nt mns7_1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns7_2 mns7_1 nt mns7_2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns7_3 mns7_2 nt mns7_3 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmns7_4 mns7_3 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmss7 vref sub7 sout7 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmds7 sdump sub7 sout7 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdas7 vss sub7 dantenna w=0.78u l=0.78u
 
 * add dump node
-* adump sits a replica's vgs below vdd, so a dump with its gate high always carries its step, also at
-* 1.08 V, slow, -10 C. two dumps in series make the replica weaker than a dump and keep adump below the
-* edge of the add cascodes at 1.32 V, fast, where a cascode in triode would kick pc and vref.
-xmra_1 vdd vdd ra vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmra_2 ra vdd adump vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-* i1 out of adump, so the replica carries 13 to 16 steps
-xmka_1 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmka_2 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmka_3 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmka_4 ka ng vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* the cascode keeps adump, which follows vdd, off ng
-xmkac adump nc ka vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+* one pmos unit sources four steps into adump, and the off add units dump theirs there too
+* a pmos replica with its gate at vss takes all of it, so adump sits a pmos threshold above vss, near vref
+xmqa adump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmra vss vss adump vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * subtract dump node
-* i1/2 into a replica of the pmos dumps with its gate at vss, so sdump (0.42 to 0.58 V) sits where
-* a dump with its gate low carries four or more steps. the source has no cascode, because with one the
-* operating point at code 7 did not converge from scratch at typical, -10 C.
-xmqs_1 qs_1 pg vdd vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmqs_2 sdump pg qs_1 vdd sg13_lv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmrs vss vss sdump vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* three pmos units source twelve steps, of which the off subtract units draw up to eight
+* the rest flows through a pmos replica with its gate at vss, so sdump sits near vref as adump does
+xmqs_1 sdump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmqs_2 sdump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmqs_3 sdump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrs vss vss sdump vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends wt_tca
