@@ -3,6 +3,7 @@ import sys
 import runlog
 
 try:
-    runlog.check_log(runlog.run_dir() / "run.log")
+    folder = runlog.run_dir()
+    runlog.check_log(folder / "run.log", deck=folder / "run.sp")
 except runlog.BenchError as error:
     runlog.fail(error)

@@ -10,15 +10,15 @@ from measure.codestep import codestep_figures, worst_change  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 # the changes the deck makes, in its order
-CHANGES = ("4to0", "0to4", "4to7", "7to4")
+CHANGES = ("8to0", "0to15", "15to8", "8to15")
 
 try:
     folder = runlog.run_dir()
-    runlog.check_log(folder / "run.log")
+    runlog.check_log(folder / "run.log", deck=folder / "run.sp")
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = read_wrdata(folder / "codestep.txt")
     time_s, vref = record.vector("v(vref)")
-    bits = [record.vector(f"v(c{bit})")[1] for bit in range(3)]
+    bits = [record.vector(f"v(c{bit})")[1] for bit in range(4)]
     figures = codestep_figures(time_s, vref, bits, threshold=vdd / 2)
     if tuple(figures) != CHANGES:
         raise MeasureError(f"code changes {', '.join(figures)}, expected {', '.join(CHANGES)}")

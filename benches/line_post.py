@@ -10,9 +10,9 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 try:
     folder = runlog.run_dir()
-    runlog.check_log(folder / "run.log")
+    runlog.check_log(folder / "run.log", deck=folder / "run.sp")
     record = read_wrdata(folder / "line.txt")
-    for code in (0, 4, 7):
+    for code in (0, 8, 15):
         vector = f"v(vref{code})"
         vdd, vref = record.vector(vector)
         figure = line_reg_ppm_per_v(vdd, vref)

@@ -24,10 +24,6 @@ xdut vdd 0 vref rst_n code0 code1 code2 code3 waver_trim
 * next stage, 2 pF of mim
 xload vref 0 cap_cmim w=36.5u l=36.5u
 
-* without a start on vref the first Newton steps drive the rhigh chains past their vmax, and gmin
-* stepping, source stepping and the transient operating point all fail
-.nodeset v(vref)=0.55
-
 * thermal voltage at the run's temperature, for the drain margins
 but ut 0 v='8.617333e-5*(temper+273.15)'
 rut ut 0 1g
@@ -36,6 +32,10 @@ rut ut 0 1g
 
 .control
 set num_threads=1
+
+* operating point by a 200 us transient from 0 V on every node, since gmin and source stepping fail
+* (design failure note Operating point from scratch); the log check accepts it only when chosen here
+optran 0 0 0 100n 200u 0
 save v(vref) i(vdd) v(ut) v(vdd) v(xdut.pg) v(xdut.xcore.nc2)
 + v(xdut.xcore.xptat.d1) v(xdut.xcore.xptat.n2) v(xdut.xcore.xptat.s3) v(xdut.xcore.xptat.x1) v(xdut.xcore.xptat.n2c)
 + v(xdut.xcore.xtca.fn) v(xdut.xcore.xtca.fp) v(xdut.xcore.xtca.pt) v(xdut.xcore.xtca.nt)

@@ -10,7 +10,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 xlo lo vdd 0 sg13g2_tielo
 rrst lo rst_n 1k
 rcode lo code 1k
-xdut vdd 0 vref rst_n code code code waver_trim
+xdut vdd 0 vref rst_n code code code code waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
 
 * a tighter truncation error tolerance, because with the default one the npn13g2 stopped the ramp of
