@@ -36,8 +36,10 @@ def stack(prefix, top, gate, bottom, model, width, length, count):
 # trim units
 N_UNIT = (0.5, 10)
 P_UNIT = (2, 10)
-# minimum switches, because their channel and overlap charge reaches vref at each code change
-SWITCH = (0.3, 0.13)
+# switches of the smallest width, because their channel and overlap charge reaches vref at each code
+# change. at 0.3u the change from code 0 to 15 kicked vref by 2.07 mV at tt, at 0.15u by 1.09 mV
+SWITCH = (0.15, 0.13)
+REPLICA = (0.3, 0.13)
 
 
 def netlist():
@@ -72,8 +74,10 @@ def netlist():
         out.append(mos(f"xmsa{j}", "vref", f"add_n{j}", f"aout{j}", PMOS, *SWITCH))
         out.append(mos(f"xmda{j}", "adump", f"add_n{j}", f"aout{j}", NMOS, *SWITCH))
         if j == 0:
-            out.append("* antenna diode of the code line, drawn beside the switch gates")
-        out.append(f"xdaa{j} vss add_n{j} dantenna w=0.78u l=0.78u")
+            out.append("* antenna diode of the code line, in the nwell beside the switch gates")
+            out.append("* dpantenna rather than dantenna, whose model steps by 22 pA at 3 ut of reverse bias in ngspice")
+            out.append("* and stops every dc sweep (design failure note Antenna diode)")
+        out.append(f"xdaa{j} add_n{j} vdd dpantenna w=0.78u l=0.78u")
 
     for j in range(SUB_UNITS):
         out += ["", f"* subtract unit {j}"]
@@ -82,19 +86,19 @@ def netlist():
         out += stack(f"xmns{j}", f"sout{j}", "nt", "vss", NMOS, *N_UNIT, SERIES)
         out.append(mos(f"xmss{j}", "vref", f"sub{j}", f"sout{j}", NMOS, *SWITCH))
         out.append(mos(f"xmds{j}", "sdump", f"sub{j}", f"sout{j}", PMOS, *SWITCH))
-        out.append(f"xdas{j} vss sub{j} dantenna w=0.78u l=0.78u")
+        out.append(f"xdas{j} sub{j} vdd dpantenna w=0.78u l=0.78u")
 
     out += ["", "* add dump node",
             "* one pmos unit sources four steps into adump, and the off add units dump theirs there too",
             "* a pmos replica with its gate at vss takes all of it, so adump sits a pmos threshold above vss, near vref",
             mos("xmqa", "adump", "pt", "vdd", PMOS, *P_UNIT),
-            mos("xmra", "vss", "vss", "adump", PMOS, *SWITCH)]
+            mos("xmra", "vss", "vss", "adump", PMOS, *REPLICA)]
 
     out += ["", "* subtract dump node",
             "* three pmos units source twelve steps, of which the off subtract units draw up to eight",
             "* the rest flows through a pmos replica with its gate at vss, so sdump sits near vref as adump does"]
     out += [mos(f"xmqs_{k}", "sdump", "pt", "vdd", PMOS, *P_UNIT) for k in range(1, 4)]
-    out.append(mos("xmrs", "vss", "vss", "sdump", PMOS, *SWITCH))
+    out.append(mos("xmrs", "vss", "vss", "sdump", PMOS, *REPLICA))
 
     out += ["", ".ends wt_tca", ""]
     return "\n".join(out)
