@@ -2,20 +2,21 @@
 # Run from the project's root: klayout -zz -r layout/wt_core.py (KLAYOUT_PATH set to the kit's klayout folder).
 # Writes build/layout/wt_core.gds.
 #
-# Placement is by hand: devices sit in rows, each group of equal units placed by a short loop.
-# Wiring is a fixed track scheme: every terminal is lifted to Metal3 and drops vertically into a
-# channel beside its row (source, drain and resistor bottoms below, gates and resistor tops above),
-# where each net owns a horizontal Metal2 track. Nets that meet in more than one channel also own a
-# vertical Metal4 trunk left of the rows. The nets come from the schematic (ip/*.sp), so that the
-# drawing and the schematic name every device alike; what is placed where is written out below.
+# Devices sit in rows, and mirrors are point-symmetric arrays of equal units with dummies. Every terminal is
+# lifted to Metal3 and drops vertically into a channel beside its row, where each net owns a horizontal Metal2
+# track. A net that meets more than one channel, and every port, also owns a vertical Metal4 trunk, placed where
+# its via stacks clear the Metal3 drops. Ports are pinned at the top edge. The devices and their nets come from
+# the schematic (ip/*.sp), so that unit counts follow the netlist.
+import math
 import os
 import re
 import sys
+from bisect import bisect_left
 
 import klayout.db as db
 
 ROOT = os.getcwd()
-OUT = os.path.join(ROOT, "build", "layout", "wt_core.gds")
+OUT = os.environ.get("WT_CORE_GDS", os.path.join(ROOT, "build", "layout", "wt_core.gds"))
 PR_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
 
@@ -25,9 +26,7 @@ def fail(message):
     sys.exit(1)
 
 
-PORTS = "vdd vss vref pg ng add_n0 add_n1 add_n2 sub0 sub1 sub2 sub3".split()
-
-# ---------------------------------------------------------------- the schematic's devices, flattened
+# schematic devices, flattened
 def read_subckts(paths):
     subs = {}
     for path in paths:
@@ -47,6 +46,7 @@ def read_subckts(paths):
 
 SUBS = read_subckts([os.path.join(ROOT, "ip", f) for f in
                      ("wt_core.sp", "wt_ptat.sp", "wt_bias.sp", "wt_ctat.sp", "wt_out.sp", "wt_tca.sp")])
+PORTS = SUBS["wt_core"][0]
 DEV = {}  # flat name: (model, [nets], {param: value})
 for words in SUBS["wt_core"][1]:
     ports, body = SUBS[words[-1]]
@@ -56,8 +56,9 @@ for words in SUBS["wt_core"][1]:
         params = dict(w.split("=", 1) for w in dev[1:] if "=" in w)
         model, pins = args[-1], args[:-1]
         DEV[f"{words[0]}.{dev[0]}"] = (model, [nets.get(p, f"{words[0]}.{p}") for p in pins], params)
+CODE = [n for n in PORTS if n.startswith(("add_n", "sub"))]
 
-# ---------------------------------------------------------------- layers and shapes
+# layers and shapes
 ly = db.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
@@ -122,7 +123,7 @@ def tap(x1, y1, x2, y2, p):
         rect("m1", (x1 + x2) / 2 - 0.15, y1, (x1 + x2) / 2 + 0.15, y2)
 
 
-# ---------------------------------------------------------------- devices
+# devices
 PCELLS = {}
 if db.Library.library_by_name("SG13_dev") is None:
     fail("the kit's PCell library SG13_dev is not loaded: set KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
@@ -145,46 +146,72 @@ def um(value):
     return float(value.rstrip("u"))
 
 
+def draw_diode(name, x, y):
+    """A dantenna with its lower left corner at (x, y), Metal1 grown 0.05 um around the kit's (M1.c1)."""
+    params = DEV[name][2]
+    w, l = um(params["w"]), um(params["l"])
+    top.insert(db.DCellInstArray(pcell("dantenna", w=params["w"], l=params["l"]).cell_index(), db.DTrans(x, y)))
+    rect("m1", x + 0.09, y + 0.09, x + l - 0.09, y + w - 0.09)
+
+
 class Item:
-    """A device or a dummy in a row: its width, height and terminals (net, dx, dy, metal, up)."""
+    """A device or a dummy in a row: its width, height and terminals (net, dx, dy, metal, side).
+
+    side is "above" or "below" (the channel the terminal drops into) or "strap" (joined by a Metal3 strap to the
+    gate of the switch across the region boundary, see below)."""
 
     def __init__(self, name, nets=None, model=None, params=None):
         self.name = name
         if name in DEV:
             model, nets, params = DEV[name]
         self.model, self.nets, self.params = model, nets, params
+        self.diode = None
+        self.x = self.y = None
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             w, l = um(params["w"]), um(params["l"])
             self.w, self.h = l + 0.68, w
             d, g, s = nets[:3]
             self.small = l < 0.3  # source and drain led out below and apart, the gate pad clear of the active
             if self.small:
-                self.terms = [(s, -0.15, -0.45, 1, False), (d, l + 0.83, -0.45, 1, False),
-                              (g, 0.34 + l / 2, w + 0.40, 1, True)]
+                self.terms = [(s, -0.15, -0.45, 1, "below"), (d, l + 0.83, -0.45, 1, "below"),
+                              (g, 0.34 + l / 2, w + 0.40, 1, "above")]
             else:
                 yt = min(0.3, w / 2)
-                self.terms = [(s, 0.15, yt, 1, False), (d, l + 0.53, yt, 1, False), (g, 0.34 + l / 2, w + 0.38, 1, True)]
+                self.terms = [(s, 0.15, yt, 1, "below"), (d, l + 0.53, yt, 1, "below"),
+                              (g, 0.34 + l / 2, w + 0.38, 1, "above")]
         elif model == "rhigh":
             self.w, self.h = um(params["w"]), um(params["l"])
             self.set_resistor_ends(False)
         elif model == "cap_cmim":  # top plate (TopMetal1) first, led out above; bottom plate (Metal5) below
             w, l = um(params["w"]), um(params["l"])
             self.w, self.h = w + 1.2, l + 4.0
-            self.terms = [(nets[0], 0.6 + w / 2, l + 3.4, 5, True), (nets[1], 0.6 + w / 2, -0.4, 5, False)]
+            self.terms = [(nets[0], 0.6 + w / 2, l + 3.4, 5, "above"), (nets[1], 0.6 + w / 2, -0.4, 5, "below")]
         elif model == "npn13G2":
             self.w, self.h = 6.7, 7.11
             c, b, e = nets[:3]
-            self.terms = [(c, 3.35 + 0.6, 3.33 + 1.7, 1, True), (b, 3.35 - 0.7, 3.33 - 1.7, 1, False),
-                          (e, 3.35, 3.33, 2, False)]
+            self.terms = [(c, 3.35 + 0.6, 3.33 + 1.7, 1, "above"), (b, 3.35 - 0.7, 3.33 - 1.7, 1, "below"),
+                          (e, 3.35, 3.33, 2, "below")]
         else:
             fail(f"no drawing for {name}, a {model}")
+
+    def with_diode(self, name):
+        """A switch whose gate pad carries the code line's antenna diode right above it, in Metal1."""
+        self.diode = name
+        self.h = um(self.params["w"]) + 1.2 + um(DEV[name][2]["w"]) + 0.1
+        return self
+
+    def strapped(self):
+        """A switch whose gate is reached by a Metal3 strap from its partner's gate, not from a track."""
+        self.terms = [t if t[4] != "above" else t[:4] + ("strap",) for t in self.terms]
+        return self
 
     def set_resistor_ends(self, flip):
         a, b = self.nets[:2]
         lo, hi = (b, a) if flip else (a, b)
-        self.terms = [(lo, self.w / 2, -0.28, 1, False), (hi, self.w / 2, self.h + 0.28, 1, True)]
+        self.terms = [(lo, self.w / 2, -0.28, 1, "below"), (hi, self.w / 2, self.h + 0.28, 1, "above")]
 
     def draw(self, x, y):
+        self.x, self.y = x, y
         if self.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             kind = "nmos" if self.model.endswith("nmos") else "pmos"
             w, l = um(self.params["w"]), um(self.params["l"])
@@ -199,6 +226,10 @@ class Item:
                 rect("m1", x - 0.345, y - 0.645, x + 0.23, y - 0.255)
                 rect("m1", xd - 0.08, y - 0.645, xd + 0.08, y + 0.1)
                 rect("m1", xd - 0.08, y - 0.645, xd + 0.345 + 0.15, y - 0.255)
+                if self.diode:
+                    dw = um(DEV[self.diode][2]["l"])
+                    draw_diode(self.diode, gx - dw / 2, y + w + 1.2)
+                    rect("m1", gx - 0.15, y + w + 0.4, gx + 0.15, y + w + 1.4)
             else:
                 rect("poly", gx - 0.2, y + w, gx + 0.2, y + w + 0.56)
                 square("cont", gx, y + w + 0.38, 0.08)
@@ -219,51 +250,141 @@ class Item:
             rect("m1", x + 3.35 + 0.45, y + 3.33 + 1.1, x + 3.35 + 0.75, y + 3.33 + 1.9)  # collector and base
             rect("m1", x + 3.35 - 0.85, y + 3.33 - 1.9, x + 3.35 - 0.55, y + 3.33 - 1.1)  # strips led out
 
+    def centre(self):
+        return self.x + self.w / 2, self.y + self.h / 2
+
 
 def dummy(kind, w, l):
     rail = "vdd" if kind == "pmos" else "vss"
     return Item(f"dummy_{kind}", [rail] * 4, f"sg13_lv_{kind}", {"w": w, "l": l})
 
 
+def dummy_like(name):
+    model, _, params = DEV[name]
+    return dummy(model[-4:], params["w"], params["l"])
+
+
 def rdummy():
     return Item("dummy_r", ["vss", "vss", "vss"], "rhigh", {"w": "1u", "l": "10u"})
 
 
-def units(prefix, n):
-    return [f"{prefix}{i}" for i in range(1, n + 1)]
-
-
 def like(name):
-    """A device, or the units of a series stack drawn for it (name_1, name_2, ...), in order."""
+    """A device, or the units drawn for it (name_1, name_2, ...), in order."""
     found = [k for k in DEV if k == name or re.fullmatch(re.escape(name) + r"_\d+", k)]
     return sorted(found, key=lambda k: int(k.rsplit("_", 1)[1]) if k != name else 0)
 
 
-def centroid(slots):
-    return tuple(round(sum(s[i] for s in slots) / len(slots), 6) for i in (0, 1))
+def natural(name):
+    return [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", name)]
 
 
-# ---------------------------------------------------------------- placement
-# Each row: (name, region 'n' or 'p', [items], pitch or None for packed with a gap)
+def gate(name):
+    return DEV[name][1][1]
+
+
+def tca(model, gate_net=None, small=None):
+    """Devices of wt_tca of one model, optionally on one gate net and of one length class."""
+    found = []
+    for k, (m, nets, params) in DEV.items():
+        if not k.startswith("xtca.") or m != model:
+            continue
+        if gate_net is not None and nets[1] != gate_net:
+            continue
+        if small is not None and (um(params["l"]) < 0.3) != small:
+            continue
+        found.append(k)
+    return sorted(found, key=natural)
+
+
+def unit_groups(names):
+    """Units grouped by device (xmpa0_1..4 -> xmpa0), in netlist order."""
+    groups = {}
+    for k in names:
+        groups.setdefault(re.sub(r"_\d+$", "", k), []).append(k)
+    return groups
+
+
+# placement
 ROWS = []
 PLACED = set()
+ARRAYS = {}  # name: {"rows": [row names], "groups": {group: [item]}}
 
 
-def row(name, region, items, gap=1.2, widest=250.0):
-    """A row of items left to right; a longer one than `widest` um goes on in another row above it."""
-    part, width = [], 0.0
+def row(name, region, items, gap=1.2, array=None):
     for item in items:
         PLACED.add(item.name)
-        if part and width + item.w > widest:
-            ROWS.append(dict(name=name, region=region, items=part, gap=gap))
-            part, width = [], 0.0
-        part.append(item)
-        width += item.w + gap
-    ROWS.append(dict(name=name, region=region, items=part, gap=gap))
+    ROWS.append(dict(name=name, region=region, items=items, gap=gap, array=array))
 
 
-# -- the resistors: R1 (30), R2 (25) and R3 (8) interdigitated, symmetric about the middle segment,
-#    with two dummy segments at each end. Each resistor's segments run in series in the order placed.
+def centroid_grid(groups, rows, spread_first=False):
+    """A point-symmetric arrangement of groups of units in `rows` rows.
+
+    groups: [(key, [units])], most sensitive first. Each unit in the half nearer the start has its mirror image
+    through the centre in the other half; a group's units pair off first with last, so that the units of a series
+    stack sit next to each other in pairs. An odd group, at most one, takes the centre slot. Returns
+    {(r, c): (key, unit or None)} and the number of columns."""
+    total = sum(len(u) for _, u in groups)
+    odd = [k for k, u in groups if len(u) % 2]
+    if len(odd) > 1:
+        fail(f"groups {odd} have odd numbers of units: no point-symmetric arrangement holds them all")
+    R = rows + (1 if odd and rows % 2 == 0 else 0)
+    C = math.ceil(total / R)
+    if odd and C % 2 == 0 or not odd and C % 2:
+        C += 1
+
+    def mirror(s):
+        return (R - 1 - s[0], C - 1 - s[1])
+
+    middle = (R - 1) / 2
+    half = []
+    for r in sorted(range(R), key=lambda r: (abs(r - middle), r)):
+        if 2 * r < R - 1:
+            cc = (C - 1) // 2
+            half += [(r, c) for c in list(range(cc, C)) + list(range(cc))]
+        elif 2 * r == R - 1:
+            half += [(r, c) for c in sorted(range(C), key=lambda c: -c) if 2 * c < C - 1]
+    grid = {}
+    if odd:
+        grid[(R - 1) // 2, (C - 1) // 2] = None
+    free = list(half)
+    for index, (key, units) in enumerate(groups):
+        n = len(units) // 2
+        if len(units) % 2:
+            grid[(R - 1) // 2, (C - 1) // 2] = (key, units[n])
+        if index == 0 and spread_first:
+            picks = [free[2 * i] for i in range(n)]
+        else:
+            picks = free[:n]
+        if len(picks) < n:
+            fail(f"no room for {key} in a {R} x {C} array")
+        for i, slot in enumerate(picks):
+            free.remove(slot)
+            grid[slot] = (key, units[i])
+            grid[mirror(slot)] = (key, units[len(units) - 1 - i])
+    for slot in free:
+        grid[slot] = grid[mirror(slot)] = ("dummy", None)
+    return grid, R, C
+
+
+def place_array(name, region, groups, rows, gap, spread_first=False):
+    grid, R, C = centroid_grid(groups, rows, spread_first)
+    model = groups[0][1][0]
+    array = {"rows": [], "groups": {}, "grid": grid, "size": (R, C)}
+    for r in range(R):
+        items = [dummy_like(model)]
+        for c in range(C):
+            key, unit = grid[(r, c)]
+            item = dummy_like(model) if unit is None else Item(unit)
+            array["groups"].setdefault(key, []).append(item)
+            items.append(item)
+        items.append(dummy_like(model))
+        row(f"{name}{r}", region, items, gap=gap, array=name)
+        array["rows"].append(f"{name}{r}")
+    ARRAYS[name] = array
+
+
+# resistors: R1, R2 and R3 interdigitated in one row, symmetric about the middle, two dummy segments at each end;
+# each resistor's segments run in series in the order placed
 R = {"r1": like("xout.xr1"), "r2": like("xout.xr2"), "r3": like("xptat.xr3")}
 N_R = sum(len(v) for v in R.values())
 slots = [None] * N_R
@@ -278,96 +399,83 @@ for i in range(N_R // 2):  # pairs (i, N_R - 1 - i), each to the resistor furthe
     pick = max(left, key=lambda k: left[k] / share[k] if share[k] else -1)
     left[pick] -= 1
     slots[i] = slots[N_R - 1 - i] = pick
-res_items, count = [rdummy(), rdummy()], {k: 0 for k in R}
+res_items, count, res_groups = [rdummy(), rdummy()], {k: 0 for k in R}, {k: [] for k in R}
 for group in slots:
     item = Item(R[group][count[group]])
     item.set_resistor_ends(count[group] % 2 == 1)
     count[group] += 1
     res_items.append(item)
+    res_groups[group].append(item)
 res_items += [rdummy(), rdummy()]
-for group in R:
-    assert centroid([(i, 0) for i, g in enumerate(slots) if g == group]) == ((N_R - 1) / 2, 0.0), group
-row("resistors", "n", res_items, gap=1.0)
+row("resistors", "n", res_items + [Item("xctat.xq1")], gap=1.0, array="resistors")
+ARRAYS["resistors"] = {"rows": ["resistors"], "groups": res_groups, "span": (res_items[0], res_items[-1])}
 
-# -- MIM capacitors (compensation), side by side
+# MIM capacitors, and beside them the 8u/2u NMOS units outside the MN array (the follower's diodes, the bias unit,
+# the nc2 diodes, the second cascode and the trim branch's feed on ng) with a dummy at each end
 caps = sorted(k for k in DEV if DEV[k][0] == "cap_cmim")
-if caps:
-    row("caps", "n", [Item(n) for n in caps], gap=3.0)
+nunits = like("xptat.xmfs") + ["xbias.xmnb"] + like("xbias.xmnd2") + ["xptat.xmn2cc"]
+nunits += tca("sg13_lv_nmos", "ng")
+row("caps", "n", [Item(n) for n in caps] + [dummy("nmos", "8u", "2u")] + [Item(n) for n in nunits]
+    + [dummy("nmos", "8u", "2u")], gap=2.0)
 
-# -- the npn13G2 of the CTAT branch
-row("npn", "n", [Item("xctat.xq1")], gap=1.2)
+# long NMOS: the core's cascodes, the follower, the feed's cascode, and the nc diode stack of the bias
+row("nlong", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)]
+    + [Item(n) for n in tca("sg13_lv_nmos", "nc")])
+row("nbias", "n", [Item(n) for n in like("xbias.xmnd")])
 
-# -- long NMOS: cascodes, follower, diodes of the bias, switches and dumps of the trim units
-row("nlong1", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xtca.xmkac", "xptat.xmf") for n in like(part)])
-row("nlong2", "n", [Item(n) for n in like("xbias.xmnd")])
+# MN1 and MN2 in one row, MN1 interleaved with MN2 about the middle
+place_array("mn", "n", [("mn1", like("xptat.xmn1")), ("mn2", like("xptat.xmn2"))], 1, 0.82, spread_first=True)
 
-# -- NMOS units (8u/2u) outside the MN array: the follower's diodes, the bias unit, the nc2 diodes, the second
-#    cascode, the four subtract chains and the sink of the add dump node, with dummies at the ends
-nrow = like("xptat.xmfs") + ["xbias.xmnb"] + like("xbias.xmnd2") + ["xptat.xmn2cc"]
-nrow += [n for b in range(4) for n in units(f"xtca.xmnb{b}_", 4)] + like("xtca.xmka")
-row("nunits", "n", [dummy("nmos", "8u", "2u")] + [Item(n) for n in nrow] + [dummy("nmos", "8u", "2u")])
+# the NMOS units on nt: the nt diode and the subtract units' stacks
+nt_groups = unit_groups(tca("sg13_lv_nmos", "xtca.nt"))
+diode_nt = [k for k in nt_groups if DEV[nt_groups[k][0]][1][0] == "xtca.nt"]
+place_array("nt", "n", [(k, nt_groups[k]) for k in diode_nt + [k for k in nt_groups if k not in diode_nt]], 4, 1.2,
+            spread_first=True)
 
-# -- MN1 (4) and MN2 (32) in one common-centroid array of 4 x 9 units, a dummy at each row's end and
-#    a row of dummies above and below
-MN = {(1, 3): "a", (1, 5): "a", (2, 3): "a", (2, 5): "a"}
-mn1, mn2 = units("xptat.xmn1_", 4), units("xptat.xmn2_", 32)
-grid = [[None] * 9 for _ in range(4)]
-for r in range(4):
-    for c in range(9):
-        grid[r][c] = (mn1 if MN.get((r, c)) else mn2).pop(0)
-assert centroid([(r, c) for (r, c) in MN]) == centroid([(r, c) for r in range(4) for c in range(9) if (r, c) not in MN])
-row("mn_dummy_lo", "n", [dummy("nmos", "8u", "2u") for _ in range(11)], gap=0.82)
-for r in range(4):
-    row(f"mn{r}", "n", [dummy("nmos", "8u", "2u")] + [Item(n) for n in grid[r]] + [dummy("nmos", "8u", "2u")], gap=0.82)
-row("mn_dummy_hi", "n", [dummy("nmos", "8u", "2u") for _ in range(11)], gap=0.82)
+# the switches: for each code line its NMOS switch with the antenna diode over its gate, at the top of the NMOS
+# region, and its PMOS switch right above at the bottom of the PMOS region, the two gates joined by a Metal3 strap
+# across the boundary, so that both reach the diode below Metal4
+diodes = {DEV[k][1][1]: k for k in DEV if DEV[k][0] == "dantenna"}
+pairs = []
+for net in CODE:
+    on = [k for k in DEV if DEV[k][0].startswith("sg13_lv") and gate(k) == net]
+    nmos = [k for k in on if DEV[k][0] == "sg13_lv_nmos"]
+    pmos = [k for k in on if DEV[k][0] == "sg13_lv_pmos"]
+    if len(nmos) != 1 or len(pmos) != 1 or net not in diodes:
+        fail(f"code line {net}: expected one NMOS and one PMOS switch and a dantenna, found {on}")
+    pairs.append((Item(nmos[0]).with_diode(diodes[net]), Item(pmos[0]).strapped()))
+    PLACED.add(diodes[net])
+row("switch_n", "n", [n for n, _ in pairs], gap=1.2)
+replicas = [k for k in tca("sg13_lv_pmos", small=True) if k not in {p.name for _, p in pairs}]
+row("switch_p", "p", [p for _, p in pairs] + [Item(k) for k in replicas], gap=1.2)
 
-# -- long PMOS: the pc diode of the bias
-row("plong", "p", [Item(n) for n in like("xbias.xmpd")])
+# long PMOS: the pc diode of the bias, then the cascodes on pc with dummies at the ends: the core's, then the trim
+# branch's feed and the add units'
+casc = ["xptat.xmp1c", "xptat.xmp2c", "xctat.xmp3c_1", "xctat.xmp3c_2", "xout.xmp4c_1", "xout.xmp4c_2"]
+row("pcasc", "p", [Item(n) for n in like("xbias.xmpd")] + [dummy("pmos", "8u", "10u")] + [Item(n) for n in casc]
+    + [dummy("pmos", "8u", "10u")])
+tca_casc = tca("sg13_lv_pmos", "pc")
+row("tcasc", "p", [dummy_like(tca_casc[0])] + [Item(n) for n in tca_casc] + [dummy_like(tca_casc[0])])
 
-# -- the cascodes on pc, with dummies at the ends
-casc = ["xptat.xmp1c", "xptat.xmp2c", "xctat.xmp3c_1", "xctat.xmp3c_2", "xout.xmp4c_1", "xout.xmp4c_2",
-        "xtca.xmpa0c", "xtca.xmpa1c", "xtca.xmpa2c"]
-row("pcasc", "p", [dummy("pmos", "8u", "10u")] + [Item(n) for n in casc] + [dummy("pmos", "8u", "10u")])
+# the PMOS units on pg in one row: MP1 and MP2 side by side across the middle, then the bias stack, CTAT and output
+place_array("pg", "p", [("mirror", ["xptat.xmp1", "xptat.xmp2"]), ("mpb", like("xbias.xmpb")),
+                        ("mp3", like("xctat.xmp3")), ("mp4", like("xout.xmp4"))], 1, 1.2)
 
-# -- every PMOS unit on pg in one array of 4 x 15, point-symmetric about its middle so that each group
-#    (mirror, CTAT, output, bias, the three add chains and the source of the subtract dump node) has its
-#    centroid there; mp1 and mp2, single
-#    units, sit side by side across the middle. A dummy at each row's end.
-PG = {"mpb": units("xbias.xmpb_", 4), "mp3": ["xctat.xmp3_1", "xctat.xmp3_2"],
-      "mp4": ["xout.xmp4_1", "xout.xmp4_2"], "a0": units("xtca.xmpa0_", 16), "a1": units("xtca.xmpa1_", 16),
-      "a2": units("xtca.xmpa2_", 16), "qs": like("xtca.xmqs")}
-cells = {(1, 7): "mp1", (2, 7): "mp2"}
-half = sorted(((r, c) for r in (0, 1) for c in range(15) if (r, c) != (1, 7)),
-              key=lambda s: (abs(s[1] - 7) + abs(s[0] - 1.5), s))
-order = ["mpb", "mpb", "mp3", "mp4"] + ["qs"] * (len(PG["qs"]) // 2) + ["a0", "a1", "a2"] * 8
-order += ["fill"] * (len(half) - len(order))
-for (r, c), group in zip(half, order):
-    cells[(r, c)] = cells[(3 - r, 14 - c)] = group
-for group in PG:
-    assert centroid([s for s, g in cells.items() if g == group]) == (1.5, 7.0), group
-PG["mp1"], PG["mp2"] = ["xptat.xmp1"], ["xptat.xmp2"]
-taken = {g: iter(PG[g]) for g in PG}
-for r in range(4):
-    items = [dummy("pmos", "8u", "10u")]
-    for c in range(15):
-        g = cells[(r, c)]
-        items.append(dummy("pmos", "8u", "10u") if g == "fill" else Item(next(taken[g])))
-    row(f"pg{r}", "p", items + [dummy("pmos", "8u", "10u")])
-
-# -- the trim units' switches and dumps: every other device of wt_tca, in a row for each kind
-for model, region in (("sg13_lv_nmos", "n"), ("sg13_lv_pmos", "p"), ("rhigh", "n")):
-    rest = sorted((k for k in DEV if k.startswith("xtca.") and k not in PLACED and DEV[k][0] == model),
-                  key=lambda k: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", k)])
-    if rest:
-        ends = [rdummy(), rdummy()] if model == "rhigh" else []
-        row(f"tca_{model}", region, ends + [Item(n) for n in rest] + ends)
-ROWS.sort(key=lambda r: r["region"])  # the NMOS region below, the PMOS region above
+# the PMOS units on pt: the pt diode, the feed into nt, the add units' stacks and the dump sources
+pt_groups = unit_groups(tca("sg13_lv_pmos", "xtca.pt"))
+dump = [u for k in list(pt_groups) if DEV[pt_groups[k][0]][1][0] in ("xtca.adump", "xtca.sdump")
+        for u in pt_groups.pop(k)]
+diode_pt = [k for k in pt_groups if DEV[pt_groups[k][0]][1][0] == "xtca.pt"]
+feed_pt = [k for k in pt_groups if k not in diode_pt and not re.search(r"xmpa\d+$", k)]
+adds = [k for k in pt_groups if k not in diode_pt + feed_pt]
+place_array("pt", "p", [(k, pt_groups[k]) for k in diode_pt + feed_pt + adds] + [("dump", dump)], 4, 1.2,
+            spread_first=True)
 
 missing = sorted(set(DEV) - PLACED)
 if missing:
     fail(f"devices of the schematic not placed: {missing}")
 
-# ---------------------------------------------------------------- rows, channels and tracks
+# rows in x
 PITCH, MARGIN, X0 = 0.8, 0.9, 0.0
 for r in ROWS:
     x, r["placed"] = X0 + 3.0, []
@@ -376,35 +484,82 @@ for r in ROWS:
         x += item.w + r["gap"]
     r["right"] = x
 RIGHT = {reg: max(r["right"] for r in ROWS if r["region"] == reg) + 1.0 for reg in "np"}
+# the PMOS switches sit right above their NMOS partners
+where = {item.name: x for item, x in ROWS[[r["name"] for r in ROWS].index("switch_n")]["placed"]}
+switch_p = ROWS[[r["name"] for r in ROWS].index("switch_p")]
+partner = {p.name: n.name for n, p in pairs}
+switch_p["placed"] = [(item, where[partner[item.name]] if item.name in partner else x) for item, x in switch_p["placed"]]
+names = [r["name"] for r in ROWS]
+if names.index("switch_n") != max(i for i, r in enumerate(ROWS) if r["region"] == "n") or \
+        names.index("switch_p") != min(i for i, r in enumerate(ROWS) if r["region"] == "p"):
+    fail("the switch rows must meet at the boundary of the regions")
 
 
 def terminals(r):
-    """(net, x, dy from the row's base, metal, up): the devices' and the tie's below the row."""
-    found = [(net, x + dx, dy, metal, up) for item, x in r["placed"] for net, dx, dy, metal, up in item.terms]
-    return found + [("vdd" if r["region"] == "p" else "vss", X0 + 1.5, -1.5, 1, False)]
+    """(net, x, dy from the row's base, metal, side): the devices' and the tie's below the row."""
+    found = [(net, x + dx, dy, metal, side) for item, x in r["placed"] for net, dx, dy, metal, side in item.terms]
+    return found + [("vdd" if r["region"] == "p" else "vss", X0 + 1.5, -1.5, 1, "below")]
 
 
-seen = {}
-for i, r in enumerate(ROWS):
-    for net, *_, up in terminals(r):
-        seen.setdefault(net, set()).add((i, up))
-# Trunks beside the rows: the quiet nets nearest, then the code lines, vss as a shield, and the nets that
-# follow the supply (pc, pg, vdd) furthest out, so that no long trunk of vref, ve or x1 runs beside them.
-# The code lines (add_n*, sub*), which swing rail to rail, sit two empty places away from both sides.
-NOISY = ["pc", "pg", "vdd"]
-CODE = [n for n in PORTS if n.startswith(("add_n", "sub"))]
-TRUNK = sorted(n for n, where in seen.items() if (len(where) > 1 or n in PORTS) and n not in NOISY + CODE + ["vss"])
-TRUNK += [None, None] + CODE + [None, None, "vss", None] + NOISY
-TRUNK_X = {n: X0 - 4.0 - k * 1.0 for k, n in enumerate(TRUNK) if n}
+# channels: 2 i below row i, 2 i + 1 above it; the Metal3 drops in each, and the nets that meet each
+TERMS = [terminals(r) for r in ROWS]
+DROPS = {}
+NET_CH = {}
+for i, terms in enumerate(TERMS):
+    for net, x, _, _, side in terms:
+        if side == "strap":
+            continue
+        ch = 2 * i + (side == "above")
+        DROPS.setdefault(ch, []).append(x)
+        NET_CH.setdefault(net, set()).add(ch)
+i_n, i_p = names.index("switch_n"), names.index("switch_p")
+STRAPS = [(p_x + p.terms[2][1], n.terms[2][2], p.terms[2][2]) for (n, p), (_, p_x) in
+          zip(pairs, ROWS[i_p]["placed"])]
+for x, _, _ in STRAPS:
+    DROPS.setdefault(2 * i_n + 1, []).append(x)
+    DROPS.setdefault(2 * i_p, []).append(x)
+for ch in DROPS:
+    DROPS[ch].sort()
+M4_PADS = sorted(x for terms in TERMS for _, x, _, metal, _ in terms if metal >= 4)
+
+# trunks: each where its via stacks clear every Metal3 drop in its channels (0.65 um between centres) and other
+# trunks that share rows with it (0.8 um), as near as that allows to the middle of its terminals
+TOP_CH = 2 * len(ROWS)
+TRUNK_NETS = sorted((n for n, chs in NET_CH.items() if len(chs) > 1 or n in PORTS), key=natural)
+TRUNK_X, TRUNK_CH = {}, {}
+XMAX = max(RIGHT.values())
 
 
-def assign(terms, up):
-    """Tracks by the left-edge rule: a net's interval runs from its trunk (if any) to its last terminal."""
+def clear(sorted_xs, x, space):
+    k = bisect_left(sorted_xs, x - space)
+    return k == len(sorted_xs) or sorted_xs[k] > x + space - 1e-9
+
+
+by_span = sorted(TRUNK_NETS, key=lambda n: (n not in PORTS, -(max(NET_CH[n]) - min(NET_CH[n]))))
+for net in by_span:
+    lo, hi = min(NET_CH[net]), (TOP_CH if net in PORTS else max(NET_CH[net]))
+    xs = sorted(x for i, terms in enumerate(TERMS) for n, x, _, _, side in terms if n == net and side != "strap")
+    target = xs[len(xs) // 2]
+    candidates = sorted((X0 - 0.6 + 0.05 * k for k in range(int((XMAX - X0 + 0.6) / 0.05))),
+                        key=lambda x: abs(x - target))
+    for x in candidates:
+        if all(clear(DROPS.get(ch, []), x, 0.65) for ch in NET_CH[net]) and clear(M4_PADS, x, 0.7) and all(
+                abs(x - tx) >= 0.8 for other, tx in TRUNK_X.items()
+                if TRUNK_CH[other][0] <= hi + 1 and lo <= TRUNK_CH[other][1] + 1):
+            TRUNK_X[net], TRUNK_CH[net] = snap(x), (lo, hi)
+            break
+    else:
+        fail(f"no place for the trunk of {net}")
+
+
+def assign(terms, side):
+    """Tracks by the left-edge rule: a net's interval runs over its terminals and its trunk."""
     xs = {}
-    for net, x, _, _, u in terms:
-        if u == up:
+    for net, x, _, _, s in terms:
+        if s == side:
             xs.setdefault(net, []).append(x)
-    spans = sorted((TRUNK_X.get(n, min(v)) - 0.6, max(v) + 0.6, n) for n, v in xs.items())
+    spans = sorted((min(v + [TRUNK_X.get(n, v[0])]) - 0.6, max(v + [TRUNK_X.get(n, v[0])]) + 0.6, n)
+                   for n, v in xs.items())
     ends, track = [], {}
     for lo, hi, n in spans:
         free = [k for k, end in enumerate(ends) if end < lo]
@@ -413,30 +568,45 @@ def assign(terms, up):
     return track, len(ends), xs
 
 
+ROUTES = []
+for r, terms in zip(ROWS, TERMS):
+    below, nb, xs_below = assign(terms, "below")
+    above, na, xs_above = assign(terms, "above")
+    ROUTES.append(dict(below=below, nb=nb, xs_below=xs_below, above=above, na=na, xs_above=xs_above,
+                       h=max(item.h for item in r["items"])))
+# rows of one array get the same channels, so that they sit at one pitch
+for name, array in ARRAYS.items():
+    members = [ROUTES[names.index(n)] for n in array["rows"]]
+    for key in ("nb", "na", "h"):
+        for m in members:
+            m[key] = max(x[key] for x in members)
+
 y, trunk_ys, region_y = 0.0, {}, {}
-for i, r in enumerate(ROWS):
-    terms = terminals(r)
-    below, nb, xs_below = assign(terms, False)
-    above, na, xs_above = assign(terms, True)
-    h = max(item.h for item in r["items"])
+strap_y = {}
+for i, (r, terms, route) in enumerate(zip(ROWS, TERMS, ROUTES)):
+    nb, na, h = route["nb"], route["na"], route["h"]
     y_row = y + 2 * MARGIN + nb * PITCH + 2.0
     y_above = y_row + h + 0.6 + 2 * MARGIN
-    track_y = {(n, False): y + MARGIN + (nb - 1 - k) * PITCH for n, k in below.items()}
-    track_y |= {(n, True): y_above + k * PITCH for n, k in above.items()}
+    track_y = {(n, "below"): y + MARGIN + (nb - 1 - k) * PITCH for n, k in route["below"].items()}
+    track_y |= {(n, "above"): y_above + k * PITCH for n, k in route["above"].items()}
     for item, x in r["placed"]:
         item.draw(x, y_row)
-    for net, x, dy, metal, up in terms:
-        ty = track_y[net, up]
+    for net, x, dy, metal, side in terms:
         stack(x, y_row + dy, min(metal, 3), max(metal, 3))
+        if side == "strap":
+            continue
+        ty = track_y[net, side]
         rect("m3", x - 0.15, y_row + dy, x + 0.15, ty)
         via(2, x, ty)
-    for (net, up), ty in track_y.items():
-        xs = (xs_above if up else xs_below)[net]
-        lo = TRUNK_X.get(net, min(xs))
-        rect("m2", lo - 0.15, ty - 0.15, max(xs) + 0.15, ty + 0.15)
+    for (net, side), ty in track_y.items():
+        xs = (route["xs_above"] if side == "above" else route["xs_below"])[net]
+        ends = xs + [TRUNK_X.get(net, xs[0])]
+        rect("m2", min(ends) - 0.15, ty - 0.15, max(ends) + 0.15, ty + 0.15)
         if net in TRUNK_X:
-            stack(lo, ty, 2, 4)
+            stack(TRUNK_X[net], ty, 2, 4)
             trunk_ys.setdefault(net, []).append(ty)
+    if i in (i_n, i_p):
+        strap_y[i] = y_row
     # the tie below the row reaches both sides of the region's guard ring
     reg = r["region"]
     tap(X0 - 1.2, y_row - 1.8, RIGHT[reg] + 1.2, y_row - 1.2, reg == "n")
@@ -447,34 +617,71 @@ for i, r in enumerate(ROWS):
     if i + 1 < len(ROWS) and ROWS[i + 1]["region"] != reg:
         y += 10.0
 
+# straps from each NMOS switch's gate up to its PMOS partner's
+for x, dy_n, dy_p in STRAPS:
+    rect("m3", x - 0.15, strap_y[i_n] + dy_n, x + 0.15, strap_y[i_p] + dy_p)
+
 # guard rings: p+ around the NMOS, resistors and npn; n+ inside the NWell around the PMOS
 for reg, (y1, y2) in region_y.items():
     x1, x2 = X0 - 1.2, RIGHT[reg] + 1.2
     y1, y2 = y1 - 1.2, y2 + 1.2
     for box in ((x1, y1, x2, y1 + 0.6), (x1, y2 - 0.6, x2, y2), (x1, y1, x1 + 0.6, y2), (x2 - 0.6, y1, x2, y2)):
         tap(*box, reg == "n")
-    if reg == "p":  # the NWell reaches under the trunks too, where it shields them from the substrate
-        rect("nwell", min(TRUNK_X.values()) - 1.5, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+    if reg == "p":
+        rect("nwell", x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+Y_TOP = region_y["p"][1] + 2.0
 
-# trunks, and the ports labelled on them
-for net, ys in trunk_ys.items():
-    x = TRUNK_X[net]
-    lo, hi = min(ys), max(max(ys), min(ys) + 2.0)
+# trunks, and the ports pinned at the top edge
+for net in TRUNK_NETS:
+    x, ys = TRUNK_X[net], trunk_ys[net]
+    lo, hi = min(ys), (Y_TOP if net in PORTS else max(ys))
     rect("m4", x - 0.18, lo - 0.195, x + 0.18, hi + 0.195)
     if net in PORTS:
         rect("m4pin", x - 0.18, hi - 1.0, x + 0.18, hi)
         top.shapes(LAY["m4pin"]).insert(db.DText(net, db.DTrans(x, hi - 0.5)))
         top.shapes(LAY["m4"]).insert(db.DText(net, db.DTrans(x, hi - 0.5)))
 
+# centroids on the drawn coordinates: every group's centre within 5 nm of its array's
+errors = []
+for name, array in ARRAYS.items():
+    items = [item for n in array["rows"] for item, _ in ROWS[names.index(n)]["placed"] if not item.name == "xctat.xq1"]
+    xs = [c for item in items for c in (item.x, item.x + item.w)]
+    ys = [c for item in items for c in (item.y, item.y + item.h)]
+    middle = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    for key, members in array["groups"].items():
+        if key == "dummy":
+            continue
+        spots = [item.centre() for item in members]
+        centroid = (sum(p[0] for p in spots) / len(spots), sum(p[1] for p in spots) / len(spots))
+        if abs(centroid[0] - middle[0]) > 0.005 or abs(centroid[1] - middle[1]) > 0.005:
+            errors.append(f"{name} array: {key} centred at ({centroid[0]:.3f}, {centroid[1]:.3f}) um, "
+                          f"the array at ({middle[0]:.3f}, {middle[1]:.3f}) um")
+mirror_pair = ARRAYS["pg"]["groups"]["mirror"]
+gap = abs(mirror_pair[0].centre()[0] - mirror_pair[1].centre()[0])
+if gap > mirror_pair[0].w + 1.2 + 0.005 or mirror_pair[0].y != mirror_pair[1].y:
+    errors.append(f"MP1 and MP2 sit {gap:.3f} um apart, not side by side")
+if errors:
+    fail("centroids off:\n  " + "\n  ".join(errors))
+
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
-SHORT = {"mp1": "1", "mp2": "2", "mpb": "b", "mp3": "3", "mp4": "4", "a0": "x", "a1": "y", "a2": "z", "qs": "s",
-         "fill": "d"}
-print("pg array (1 2 mirror, b bias, 3 ctat, 4 output, x y z add chains, s sdump source, d dummy):")
-for r in range(4):
-    print("  d" + "".join(SHORT[cells[(r, c)]] for c in range(15)) + "d")
+
+
+def picture(name, letters):
+    grid, (rows, cols) = ARRAYS[name]["grid"], ARRAYS[name]["size"]
+    return " / ".join("d" + "".join(letters(grid[(r, c)][0]) for c in range(cols)) + "d" for r in range(rows))
+
+
 print("resistors (1 2 3 for R1 R2 R3, d dummy): dd" + "".join(g[1] for g in slots) + "dd")
-print("MN array (a MN1, b MN2, d dummy): " + " / ".join(
-    "d" + "".join("a" if (r, c) in MN else "b" for c in range(9)) + "d" for r in range(4)))
-print(f"wrote {OUT}: {len(DEV)} devices, {sum(len(r['items']) for r in ROWS) - len(DEV)} dummies, "
-      f"{len(TRUNK_X)} trunks, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+print("MN row (a MN1, b MN2, d dummy): " + picture("mn", lambda k: {"mn1": "a", "mn2": "b"}.get(k, "d")))
+print("pg row (1 MP1/MP2, b bias, 3 ctat, 4 output, d dummy): " + picture(
+    "pg", lambda k: {"mirror": "1", "mpb": "b", "mp3": "3", "mp4": "4"}.get(k, "d")))
+add_keys = {k: str(i) for i, k in enumerate(adds)}
+print("pt array (p diode, f feed, 0-9 add units, q dump sources, d dummy): " + picture(
+    "pt", lambda k: "p" if k in diode_pt else "f" if k in feed_pt else "q" if k == "dump" else add_keys.get(k, "d")))
+sub_keys = {k: str(i) for i, k in enumerate(k for k in nt_groups if k not in diode_nt)}
+print("nt array (n diode, 0-9 subtract units, d dummy): " + picture(
+    "nt", lambda k: "n" if k in diode_nt else sub_keys.get(k, "d")))
+box = top.dbbox()
+print(f"wrote {OUT}: {len(DEV)} devices, {sum(len(r['items']) for r in ROWS) - len(DEV) + len(pairs)} dummies, "
+      f"{len(TRUNK_X)} trunks, {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
