@@ -24,6 +24,11 @@ unit: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 signoff: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	signoff run $(CONFIG)
 
+# the kit's antenna rules on the drawn core, which signoff does not run
+.PHONY: antenna
+antenna: $(CORE_GDS)
+	python3 layout/antenna.py $(CORE_GDS)
+
 step-mc: build/wt_decoder.sp
 	python3 benches/step_mc.py
 

@@ -1,0 +1,2 @@
+* a capacitor without its value
+C0 pg vss
