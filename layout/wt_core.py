@@ -418,9 +418,7 @@ nunits += tca("sg13_lv_nmos", "ng")
 row("caps", "n", [Item(n) for n in caps] + [dummy("nmos", "8u", "2u")] + [Item(n) for n in nunits]
     + [dummy("nmos", "8u", "2u")], gap=2.0)
 
-# long NMOS: the core's cascodes, the follower, the feed's cascode, and the nc diode stack of the bias
-row("nlong", "n", [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)]
-    + [Item(n) for n in tca("sg13_lv_nmos", "nc")])
+# long NMOS: the nc diode stack of the bias
 row("nbias", "n", [Item(n) for n in like("xbias.xmnd")])
 
 # MN1 and MN2 in one row, MN1 interleaved with MN2 about the middle
@@ -445,7 +443,9 @@ for net in CODE:
         fail(f"code line {net}: expected one NMOS and one PMOS switch and a dantenna, found {on}")
     pairs.append((Item(nmos[0]).with_diode(diodes[net]), Item(pmos[0]).strapped()))
     PLACED.add(diodes[net])
-row("switch_n", "n", [n for n, _ in pairs], gap=1.2)
+# the core's cascodes, the follower and the feed's cascode fill the rest of the NMOS switches' row
+nlong = [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)]
+row("switch_n", "n", [n for n, _ in pairs] + nlong + [Item(n) for n in tca("sg13_lv_nmos", "nc")], gap=1.2)
 replicas = [k for k in tca("sg13_lv_pmos", small=True) if k not in {p.name for _, p in pairs}]
 row("switch_p", "p", [p for _, p in pairs] + [Item(k) for k in replicas], gap=1.2)
 
