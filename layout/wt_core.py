@@ -307,13 +307,13 @@ def unit_groups(names):
 # placement
 ROWS = []
 PLACED = set()
-ARRAYS = {}  # name: {"rows": [row names], "groups": {group: [item]}}
+ARRAYS = {}  # name: {"rows": [row names], "groups": {group: [item]}, and for the unit arrays "grid" and "size"}
 
 
-def row(name, region, items, gap=1.2, array=None):
+def row(name, region, items, gap=1.2):
     for item in items:
         PLACED.add(item.name)
-    ROWS.append(dict(name=name, region=region, items=items, gap=gap, array=array))
+    ROWS.append(dict(name=name, region=region, items=items, gap=gap))
 
 
 def centroid_grid(groups, rows, spread_first=False):
@@ -378,7 +378,7 @@ def place_array(name, region, groups, rows, gap, spread_first=False):
             array["groups"].setdefault(key, []).append(item)
             items.append(item)
         items.append(dummy_like(model))
-        row(f"{name}{r}", region, items, gap=gap, array=name)
+        row(f"{name}{r}", region, items, gap=gap)
         array["rows"].append(f"{name}{r}")
     ARRAYS[name] = array
 
@@ -407,8 +407,8 @@ for group in slots:
     res_items.append(item)
     res_groups[group].append(item)
 res_items += [rdummy(), rdummy()]
-row("resistors", "n", res_items + [Item("xctat.xq1")], gap=1.0, array="resistors")
-ARRAYS["resistors"] = {"rows": ["resistors"], "groups": res_groups, "span": (res_items[0], res_items[-1])}
+row("resistors", "n", res_items + [Item("xctat.xq1")], gap=1.0)
+ARRAYS["resistors"] = {"rows": ["resistors"], "groups": res_groups}
 
 # MIM capacitors, and beside them the 8u/2u NMOS units outside the MN array (the follower's diodes, the bias unit,
 # the nc2 diodes, the second cascode and the trim branch's feed on ng) with a dummy at each end
