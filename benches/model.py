@@ -2,89 +2,130 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import runlog  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.modelfit import (  # noqa: E402
-    fit_collapse,
     fit_npn_law,
+    fit_share_shift,
     fit_supply,
     fit_temperature,
+    share_table,
     worst_difference,
     write_parameters,
 )
-from measure.trimpick import CODES  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from trim import RETRY_OPTIONS, run_code, simulate, sweep_of, write_init  # noqa: E402
 
 BLOCKS = ("wt_ptat", "wt_bias", "wt_startup", "wt_ctat", "wt_out", "wt_tca")
 MODEL_SOURCES = ("model/waver_trim_model.sv", "logic/wt_decoder.sv", "benches/model_tb.sv")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+JOBS = 2
 
 # points of the comparison, as model_tb.sv steps through them
+CODES = tuple(range(16))
+UNTRIMMED = 8
 SUPPLIES = (0.0, 1.08, 1.32)
 TEMPERATURES = (-10.0, 27.0, 90.0)
+LOW_SUPPLIES = tuple(round(0.30 + 0.02 * k, 2) for k in range(40))
+# a 1 C temperature sweep is the shortest that holds -10, 27 and 90 C
+T_HOT = 90.0
+T_COLD = -10.0
 
-# block sweeps
+# fitted range and block sweeps
 VDD_NOM = 1.2
+VDD_MAX = 1.32
 BLOCK_SUPPLIES = (1.08, 1.2, 1.32)
-BLOCK_HOT = 90.0
-BLOCK_COLD = -10.0
 BLOCK_STEP = 5.0
 NPN_STEP = 10.0
 NPN_CURRENTS = (25e-9, 3e-6, 25e-9)
-COLLAPSE_STEP = 0.01
 # vref and ve of the blocks that see them as loads
 VREF_LOAD = 0.55
 # the npn law is fitted where the branch runs: between 40 % and all of S2·I1, because R2 draws
 # 10 to 50 % of it over the corners and the codes
 NPN_WINDOW = (0.4, 1.0)
 
-ADD_UNITS = 3
-SUB_UNITS = 4
+# compliance tables, as the model reads them, at 27 C with a shift of each table's axis per kelvin
+# from the same sweeps at -10 and 90 C
+SHARE_STEP = 0.02
+SHARE_POINTS = 67
+SHARE_GRID = SHARE_STEP * np.arange(SHARE_POINTS)
+COMPLIANCE_TEMP = 27.0
+COMPLIANCE_STEP = 0.02
+# the copy with the npn13G2 stops above the supply at which the npn's zero current stalls the solver
+COMPLIANCE_BOTTOM = 0.1
+# vref between these is taken as saturated for the subtract units
+SUB_SATURATED = (0.5, 0.6)
 
-I1_PROBE = "@n.xptat_{state}.xmp2.nsg13_lv_pmos[ids]"
+# a tie carries the leakage of its gate line; more means that the decoder drives another level
+TIE_LIMIT = 10e-9
+
+I1_PROBE = "@n.xptat_{copy}.xmp2.nsg13_lv_pmos[ids]"
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
+# gmin stepping never converged on these decks and cost a third of the time before source stepping
+# did, so the first option set skips it
+RETRY_OPTIONS = ("gminsteps=0", "", "itl2=500")
 
-# switch gates of wt_tca in each state: add_n0..2, sub0..3, high or low
+
+def unit_counts():
+    """Add and subtract units of wt_tca, from its port list."""
+    text = (ROOT / "ip" / "wt_tca.sp").read_text()
+    header = re.search(r"^\.subckt\s+wt_tca\s+(.*)$", text, re.I | re.M)
+    if not header:
+        raise runlog.BenchError("ip/wt_tca.sp has no .subckt wt_tca line")
+    ports = header.group(1).split()
+    adds = sorted(int(port[5:]) for port in ports if re.fullmatch(r"add_n\d+", port))
+    subs = sorted(int(port[3:]) for port in ports if re.fullmatch(r"sub\d+", port))
+    if adds != list(range(len(adds))) or subs != list(range(len(subs))) or not adds or not subs:
+        raise runlog.BenchError("the add_n and sub ports of wt_tca are not numbered from 0")
+    return len(adds), len(subs)
+
+
+ADD_UNITS, SUB_UNITS = unit_counts()
+
+
+def gate_levels(adds_on, subs_on, high="vdd"):
+    """add_n0.. then sub0.. with the first adds_on add units and subs_on subtract units switched in."""
+    add_n = ["0" if j < adds_on else high for j in range(ADD_UNITS)]
+    sub = [high if j < subs_on else "0" for j in range(SUB_UNITS)]
+    return add_n + sub
+
+
+def code_units(code):
+    return max(code - UNTRIMMED, 0), max(UNTRIMMED - code, 0)
+
+
+# switch gates of wt_tca in each state: every unit dumped, every add unit on, every subtract unit on
 TCA_STATES = {
-    "off": ("vdd",) * 3 + ("0",) * 4,
-    "add": ("0",) * 3 + ("0",) * 4,
-    "sub": ("vdd",) * 3 + ("vdd",) * 4,
+    "off": gate_levels(0, 0),
+    "add": gate_levels(ADD_UNITS, 0),
+    "sub": gate_levels(0, SUB_UNITS),
 }
 
-# the ptat block with its bias and start-up, loaded by exactly one wt_ctat, wt_out and wt_tca,
-# because the gate current of the pmos units of wt_tca into pg (2.5 nA at typical, 27 C) alone
-# moves I1 by 0.8 %.
+# the ptat block with its bias and start-up, loaded by exactly one wt_ctat, wt_out and wt_tca.
 # wt_ctat drives its own npn13G2, wt_out and wt_tca work into vref held at its typical value, and
 # ve of wt_out follows the ctat branch through a unity buffer, so that R2 loads nothing here.
-# One copy for each state of wt_tca: every switch off, every add unit on, every subtract unit on.
+# One copy for each state of wt_tca.
 LOADED_PTAT = """
-xptat_{state} vdd 0 pg_{state} pc_{state} ng_{state} nc_{state} nc2_{state} wt_ptat
-xbias_{state} vdd 0 pg_{state} ng_{state} pc_{state} nc_{state} nc2_{state} wt_bias
-xstartup_{state} vdd 0 pg_{state} ng_{state} wt_startup
-vctat_{state} vdd vdd_ctat_{state} 0
-xctat_{state} vdd_ctat_{state} 0 pg_{state} pc_{state} ve_{state} wt_ctat
-.nodeset v(ve_{state})=0.6
-vout_{state} vdd vdd_out_{state} 0
-xout_{state} vdd_out_{state} 0 pg_{state} pc_{state} ve_out_{state} vref_out_{state} wt_out
-eve_out_{state} ve_out_{state} 0 ve_{state} 0 1
-vref_out_{state} vref_out_{state} vref 0
-xtca_{state} vdd 0 pg_{state} pc_{state} ng_{state} nc_{state} vref_tca_{state} {gates} wt_tca
-vtca_{state} vref_tca_{state} vref 0
-"""
-
-# the ptat block with its bias and start-up alone, for the supply at which its current collapses
-COLLAPSE = """
-vsupply vdd 0 {vdd}
-xptat_off vdd 0 pg pc ng nc nc2 wt_ptat
-xbias vdd 0 pg ng pc nc nc2 wt_bias
-xstartup vdd 0 pg ng wt_startup
+xptat_{copy} vdd 0 pg_{copy} pc_{copy} ng_{copy} nc_{copy} nc2_{copy} wt_ptat
+xbias_{copy} vdd 0 pg_{copy} ng_{copy} pc_{copy} nc_{copy} nc2_{copy} wt_bias
+xstartup_{copy} vdd 0 pg_{copy} ng_{copy} wt_startup
+vctat_{copy} vdd vdd_ctat_{copy} 0
+xctat_{copy} vdd_ctat_{copy} 0 pg_{copy} pc_{copy} ve_{copy} wt_ctat
+.nodeset v(ve_{copy})=0.6
+vout_{copy} vdd vdd_out_{copy} 0
+xout_{copy} vdd_out_{copy} 0 pg_{copy} pc_{copy} ve_out_{copy} vref_out_{copy} wt_out
+eve_out_{copy} ve_out_{copy} 0 ve_{copy} 0 1
+vref_out_{copy} vref_out_{copy} vref 0
+xtca_{copy} vdd 0 pc_{copy} ng_{copy} nc_{copy} vref_tca_{copy} {gates} wt_tca
+vtca_{copy} vref_tca_{copy} vref 0
 """
 
 # wt_out with its mirror off, for R1 and R2 at the bias of the ctat branch
@@ -95,28 +136,73 @@ eve_res ve_res 0 ve_off 0 1
 vref_res vref_res vref 0
 """
 
-
-def block_deck():
-    lines = [f"vsupply vdd 0 {VDD_NOM}", f"vref vref 0 {VREF_LOAD}"]
-    for state, gates in TCA_STATES.items():
-        lines.append(LOADED_PTAT.format(state=state, gates=" ".join(gates)))
-    lines.append(RESISTORS)
-    return "\n".join(lines)
-
-
-def block_vectors():
-    vectors = []
-    for state in TCA_STATES:
-        vectors += [I1_PROBE.format(state=state), f"i(vtca_{state})"]
-    return (*vectors, "i(vctat_off)", "i(vout_off)", "v(ve_off)", "i(vres)", "i(eve_res)", "i(vref_res)")
-
-
 # wt_ctat with its mirror off, a forced current into ve
 NPN_DECK = """
 vsupply vdd 0 {vdd_nom}
 xctat vdd 0 vdd vdd ve wt_ctat
 iforce 0 ve {first}
 """
+
+# compliance of each branch at 27 C, every copy on the one swept source:
+# core, the ptat block with its ctat branch on the swept supply;
+# out, add and sub, the output mirror and the trim units at the top supply into the swept node
+COMPLIANCE = """
+vsweep sweep 0 {top}
+vtop top 0 {top}
+vcore sweep vdd_core 0
+xptat_core vdd_core 0 pg_core pc_core ng_core nc_core nc2_core wt_ptat
+xbias_core vdd_core 0 pg_core ng_core pc_core nc_core nc2_core wt_bias
+xstartup_core vdd_core 0 pg_core ng_core wt_startup
+vctat_core vdd_core vdd_ctat_core 0
+xctat_core vdd_ctat_core 0 pg_core pc_core ve_core wt_ctat
+.nodeset v(ve_core)=0.6
+xptat_out top 0 pg_out pc_out ng_out nc_out nc2_out wt_ptat
+xbias_out top 0 pg_out ng_out pc_out nc_out nc2_out wt_bias
+xstartup_out top 0 pg_out ng_out wt_startup
+vout_out top vdd_out_out 0
+xout_out vdd_out_out 0 pg_out pc_out node_out node_out wt_out
+vnode_out node_out sweep 0
+{trim_copies}
+"""
+
+TRIM_COPY = """
+xptat_{copy} top 0 pg_{copy} pc_{copy} ng_{copy} nc_{copy} nc2_{copy} wt_ptat
+xbias_{copy} top 0 pg_{copy} ng_{copy} pc_{copy} nc_{copy} nc2_{copy} wt_bias
+xstartup_{copy} top 0 pg_{copy} ng_{copy} wt_startup
+xtca_{copy} top 0 pc_{copy} ng_{copy} nc_{copy} node_{copy} {gates} wt_tca
+vnode_{copy} node_{copy} sweep 0
+"""
+
+# the whole circuit. Each switch gate line is tied to its decoder's level by a 0 V source in
+# parallel with the decoder, because source stepping fails with the decoder alone driving them and
+# the operating point then falls back to a transient one. The ties carry only the lines' leakage,
+# which the bench checks.
+CIRCUIT = """
+vdd vdd 0 {vdd}
+xdut vdd 0 vref {rst_n} {code_bits} waver_trim
+{ties}
+* without a start on these nodes the first Newton steps drive the rhigh chains past their vmax,
+* and gmin stepping, source stepping and the transient operating point all fail
+.nodeset v(vref)=0.55 v(xdut.pg)={pg} v(xdut.ng)=0.12 v(xdut.xcore.pc)={pc} v(xdut.xcore.nc)=0.47
+.nodeset v(xdut.xcore.ve)=0.66 v(xdut.xcore.xtca.pt)={pt} v(xdut.xcore.xtca.nt)=0.22
+"""
+
+
+def kit_file(*parts):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise runlog.BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root, "ihp-sg13g2", *parts)
+    if not path.exists():
+        raise runlog.BenchError(f"{path}: not found")
+    return path
+
+
+def write_init(folder):
+    # the kit's compact models, loaded the way its own .spiceinit does
+    init = [f"osdi '{kit_file('libs.tech', 'ngspice', 'osdi', name)}'" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
 
 def block_includes(header):
     lines = [f".include {Path(header).resolve()}"]
@@ -128,30 +214,49 @@ def block_includes(header):
     return lines
 
 
-def run_block(folder, header, name, body, analysis, vectors):
-    """One block deck through the trim bench's option sets; its wrdata file."""
-    result = folder / f"{name}.txt"
+def circuit_includes(header, netlist):
+    decoder = ROOT / "build" / "wt_decoder.sp"
+    if not decoder.is_file():
+        raise runlog.BenchError(f"{decoder}: not built, run make")
+    cells = kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    # the core comes from the netlist once it is a listed cell (its extracted layout)
+    if not re.search(r"^\.subckt\s+wt_core\s", Path(netlist).read_text(), re.I | re.M):
+        lines.append(f".include {ROOT / 'ip' / 'wt_core.sp'}")
+    lines += [f".include {ROOT / 'ip' / 'waver_trim.sp'}", f".include {decoder}", f".include {cells}"]
+    return lines
+
+
+def simulate(folder, deck):
+    log = deck.with_suffix(".log")
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise runlog.BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    runlog.check_log(log)
+
+
+def run_deck(folder, name, lines, control, results):
+    """One deck through the option sets until one converges; its wrdata files."""
     for attempt, options in enumerate(RETRY_OPTIONS):
         deck = folder / f"{name}_{attempt}.sp"
         deck.write_text("\n".join([
-            f"waver-trim model parameters, {name}",
-            *block_includes(header),
+            f"waver-trim model bench, {name}",
+            *lines,
             f".option {options}" if options else "",
-            body,
             ".control",
             "set num_threads=1",
             "set wr_vecnames",
-            f"save {' '.join(vectors)}",
-            analysis,
-            f"wrdata {result.name} {' '.join(vectors)}",
+            *control,
             ".endc",
             ".end",
             "",
         ]))
-        result.unlink(missing_ok=True)
+        for result in results:
+            (folder / result).unlink(missing_ok=True)
         try:
             simulate(folder, deck)
-            return read_wrdata(result)
+            return [read_wrdata(folder / result) for result in results]
         except (runlog.BenchError, MeasureError) as error:
             print(f"{name}, option set {attempt} failed: {error}", file=sys.stderr)
     raise runlog.BenchError(f"{name}: every option set failed")
@@ -172,21 +277,49 @@ def sweep_points(first, last, step):
     return first + step * np.arange(count)
 
 
-def block_parameters(folder, header):
-    """The model's parameters from block simulations with the corner models of header."""
+def sweep_deck(header, name, body, analysis, vectors):
+    return (name, block_includes(header) + [body],
+            [f"save {' '.join(vectors)}", analysis, f"wrdata {name}.txt {' '.join(vectors)}"], [f"{name}.txt"])
+
+
+def block_decks(header):
+    temps = f"temp {T_HOT} {T_COLD} {-BLOCK_STEP}"
+    step = BLOCK_SUPPLIES[1] - BLOCK_SUPPLIES[0]
+    body = [f"vsupply vdd 0 {VDD_NOM}", f"vref vref 0 {VREF_LOAD}"]
+    body += [LOADED_PTAT.format(copy=copy, gates=" ".join(gates)) for copy, gates in TCA_STATES.items()]
+    body.append(RESISTORS)
+    vectors = []
+    for copy in TCA_STATES:
+        vectors += [I1_PROBE.format(copy=copy), f"i(vtca_{copy})"]
+    vectors += ["i(vctat_off)", "i(vout_off)", "v(ve_off)", "i(vres)", "i(eve_res)", "i(vref_res)"]
+    # temperature inside, because each outer point starts from a fresh operating point
+    blocks = sweep_deck(header, "blocks", "\n".join(body),
+                        f"dc {temps} vsupply {BLOCK_SUPPLIES[0]} {BLOCK_SUPPLIES[-1]} {step:.6g}", vectors)
+
+    first, last, increment = NPN_CURRENTS
+    npn = sweep_deck(header, "npn", NPN_DECK.format(vdd_nom=VDD_NOM, first=first),
+                     f"dc iforce {first:.6g} {last:.6g} {increment:.6g} temp {T_HOT} {T_COLD} {-NPN_STEP}", ("v(ve)",))
+
+    trim_copies = [TRIM_COPY.format(copy=copy, gates=" ".join(gate_levels(*units, high="top")))
+                   for copy, units in (("add", (ADD_UNITS, 0)), ("sub", (0, SUB_UNITS)))]
+    compliance = [sweep_deck(
+        header, f"compliance{temp:g}", COMPLIANCE.format(top=VDD_MAX, trim_copies="\n".join(trim_copies)),
+        f"option temp={temp:g}\ndc vsweep {VDD_MAX} {COMPLIANCE_BOTTOM} {-COMPLIANCE_STEP}",
+        (I1_PROBE.format(copy="core"), "i(vctat_core)", "v(ve_core)", I1_PROBE.format(copy="out"),
+         "i(vout_out)", "i(vnode_add)", "i(vnode_sub)"),
+    ) for temp in TEMPERATURES]
+    return [blocks, npn, *compliance]
+
+
+def block_parameters(results):
+    """The model's parameters from the block sweeps."""
+    blocks, npn, *compliance = results
     params = {}
 
     # mirrors, resistors and steps over temperature and supply
-    temps = sweep_points(BLOCK_HOT, BLOCK_COLD, -BLOCK_STEP)
-    step = BLOCK_SUPPLIES[1] - BLOCK_SUPPLIES[0]
-    blocks = run_block(
-        folder, header, "blocks",
-        block_deck(),
-        f"dc vsupply {BLOCK_SUPPLIES[0]} {BLOCK_SUPPLIES[-1]} {step:.6g} temp {BLOCK_HOT} {BLOCK_COLD} {-BLOCK_STEP}",
-        block_vectors(),
-    )
-    columns = nested(blocks, BLOCK_SUPPLIES, temps.size, "blocks")
-    i1 = {state: columns[I1_PROBE.format(state=state).lower()] for state in TCA_STATES}
+    temps = sweep_points(T_HOT, T_COLD, -BLOCK_STEP)
+    columns = {key: value.T for key, value in nested(blocks, temps, len(BLOCK_SUPPLIES), "blocks").items()}
+    i1 = {copy: columns[I1_PROBE.format(copy=copy).lower()] for copy in TCA_STATES}
     if any(np.any(current <= 0) for current in i1.values()):
         raise runlog.BenchError("a ptat block carries no current at some point of the sweep")
 
@@ -194,7 +327,7 @@ def block_parameters(folder, header):
         nominal, slope = zip(*(fit_supply(BLOCK_SUPPLIES, row, VDD_NOM) for row in values))
         return np.array(nominal), float(np.mean(slope))
 
-    # I1 with every switch off, as at code 4
+    # I1 with every unit dumped, as at code 8
     i1_nom, params["i1_line"] = supply_fit(i1["off"])
     params["vdd_nom"] = VDD_NOM
     params["i1_27"], tc = fit_temperature(temps, i1_nom, 3)
@@ -216,7 +349,7 @@ def block_parameters(folder, header):
         params.update({f"{name}_tc1": tc[0], f"{name}_tc2": tc[1]})
 
     # each state's current into vref over its own I1, through the ammeter from its output to vref
-    into_vref = {state: columns[f"i(vtca_{state})"] / i1[state] for state in TCA_STATES}
+    into_vref = {copy: columns[f"i(vtca_{copy})"] / i1[copy] for copy in TCA_STATES}
     steps = {
         "istep_add": (into_vref["add"] - into_vref["off"]) / ADD_UNITS,
         "istep_sub": (into_vref["off"] - into_vref["sub"]) / SUB_UNITS,
@@ -228,13 +361,7 @@ def block_parameters(folder, header):
     # npn law where the branch runs
     first, last, increment = NPN_CURRENTS
     currents = sweep_points(first, last, increment)
-    npn_temps = sweep_points(BLOCK_HOT, BLOCK_COLD, -NPN_STEP)
-    npn = run_block(
-        folder, header, "npn",
-        NPN_DECK.format(vdd_nom=VDD_NOM, first=first),
-        f"dc iforce {first:.6g} {last:.6g} {increment:.6g} temp {BLOCK_HOT} {BLOCK_COLD} {-NPN_STEP}",
-        ("v(ve)",),
-    )
+    npn_temps = sweep_points(T_HOT, T_COLD, -NPN_STEP)
     ve_forced = nested(npn, currents, npn_temps.size, "npn")["v(ve)"]
     branch = np.interp(npn_temps, temps[::-1], (params["s2"] * i1_nom)[::-1])
     low, high = NPN_WINDOW
@@ -246,22 +373,112 @@ def block_parameters(folder, header):
     law, residual = fit_npn_law(grid_temp[chosen], grid_current[chosen], ve_forced[chosen])
     params.update(law)
 
-    # supply collapse at the corner's temperature, swept down from a working core
-    supplies = sweep_points(0.0, BLOCK_SUPPLIES[-1], COLLAPSE_STEP)
-    probe = I1_PROBE.format(state="off")
-    collapse = run_block(
-        folder, header, "collapse", COLLAPSE.format(vdd=BLOCK_SUPPLIES[-1]),
-        f"dc vsupply {BLOCK_SUPPLIES[-1]} 0 {-COLLAPSE_STEP}", (probe,),
-    )
-    scale, current = collapse.vector(probe.lower())
-    scale, current = scale[::-1], current[::-1]
-    if scale.size != supplies.size or not np.allclose(scale, supplies, atol=1e-9):
-        raise runlog.BenchError("collapse: the supply sweep is not the expected one")
-    working = supplies >= BLOCK_SUPPLIES[0] - 1e-9
-    nominal, line = fit_supply(supplies[working], current[working], VDD_NOM)
-    off, full, knee = fit_collapse(supplies, current, nominal * (1.0 + line * (supplies - VDD_NOM)))
-    params.update(vdd_off=off, vdd_full=full, supply_knee=knee)
+    params.update(vdd_max=VDD_MAX, temp_min=T_COLD, temp_max=T_HOT)
+    tables = {temp: compliance_shares(data) for temp, data in zip(TEMPERATURES, compliance)}
+    for name, table in tables[COMPLIANCE_TEMP].items():
+        params.update({f"{name}_share_{index}": float(value) for index, value in enumerate(table)})
+        others = [temp for temp in TEMPERATURES if temp != COMPLIANCE_TEMP]
+        params[f"{name}_shift"] = fit_share_shift(
+            SHARE_GRID, table, np.array(others) - COMPLIANCE_TEMP, [tables[temp][name] for temp in others])
     return params, residual
+
+
+def compliance_shares(data):
+    """Share tables of the ptat core, the two mirrors and the trim units, from one compliance sweep."""
+    sweep = data.scale
+    expected = sweep_points(VDD_MAX, COMPLIANCE_BOTTOM, -COMPLIANCE_STEP)
+    if sweep.size != expected.size or not np.allclose(sweep, expected, atol=1e-9):
+        raise runlog.BenchError("compliance: the supply sweep is not the expected one")
+
+    def column(name):
+        return data.vector(name.lower())[1]
+
+    saturated = (BLOCK_SUPPLIES[0], BLOCK_SUPPLIES[-1])
+    i1_core = column(I1_PROBE.format(copy="core"))
+    ctat_headroom = sweep - column("v(ve_core)")
+    working = sweep >= saturated[0] - 1e-9
+    headroom = VDD_MAX - sweep
+    top_headroom = (BLOCK_SUPPLIES[0] - VREF_LOAD, BLOCK_SUPPLIES[-1] - VREF_LOAD)
+    i1_out = column(I1_PROBE.format(copy="out"))
+    tables = {
+        "core": share_table(sweep, i1_core, SHARE_GRID, saturated),
+        "ctat": share_table(ctat_headroom, column("i(vctat_core)") / i1_core, SHARE_GRID,
+                            (ctat_headroom[working].min(), ctat_headroom[working].max())),
+        "out": share_table(headroom, column("i(vout_out)") / i1_out, SHARE_GRID, top_headroom),
+        # the add units drive into the swept node through its ammeter, the subtract units draw from it
+        "add": share_table(headroom, column("i(vnode_add)"), SHARE_GRID, top_headroom),
+        "sub": share_table(sweep, -column("i(vnode_sub)"), SHARE_GRID, SUB_SATURATED),
+    }
+    return tables
+
+
+def circuit_deck(header, netlist, name, code, analyses):
+    adds_on, subs_on = code_units(code)
+    levels = gate_levels(adds_on, subs_on)
+    nets = [f"add_n{j}" for j in range(ADD_UNITS)] + [f"sub{j}" for j in range(SUB_UNITS)]
+    ties = [f"vtie_{net} {level} xdut.{net} 0" if level == "vdd" else f"vtie_{net} xdut.{net} 0 0"
+            for net, level in zip(nets, levels)]
+    vdd = VDD_MAX
+    body = CIRCUIT.format(
+        vdd=vdd, rst_n="vdd", code_bits=" ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4)),
+        ties="\n".join(ties), pg=f"{vdd - 0.45:.3f}", pc=f"{vdd - 0.68:.3f}", pt=f"{vdd - 0.36:.3f}",
+    )
+    currents = " ".join(f"i(vtie_{net})" for net in nets)
+    control = [f"save v(vref) {currents}"]
+    results = []
+    for index, (settings, analysis) in enumerate(analyses):
+        control += [*settings, analysis, f"wrdata {name}_{index}.txt v(vref) {currents}"]
+        results.append(f"{name}_{index}.txt")
+    return name, circuit_includes(header, netlist) + [body], control, results
+
+
+def circuit_decks(header, netlist):
+    decks = []
+    temps = f"temp {T_HOT} {T_COLD} -1"
+    high = SUPPLIES[1:]
+    for code in CODES:
+        zero = [(["alter vdd = 0", f"option temp={temp:g}"], "op") for temp in TEMPERATURES]
+        decks.append(circuit_deck(header, netlist, f"code{code}", code, [
+            ([], f"dc {temps} vdd {high[-1]} {high[0]} {high[0] - high[-1]:.6g}"), *zero]))
+    for temp in TEMPERATURES:
+        decks.append(circuit_deck(header, netlist, f"low{temp:g}", UNTRIMMED, [
+            ([f"option temp={temp:g}"], f"dc vdd {VDD_MAX} {LOW_SUPPLIES[0]} {-COMPLIANCE_STEP}")]))
+    return decks
+
+
+def tie_current(data):
+    return max(float(np.max(np.abs(data.vector(name)[1]))) for name in data.names if name.startswith("i(vtie_"))
+
+
+def circuit_points(results):
+    """{(code, temp, vdd): vref} of the whole circuit at the compared and at the low supplies, and the
+    largest tie current."""
+    points = {}
+    low_points = {}
+    ties = 0.0
+    temps = sweep_points(T_HOT, T_COLD, -1.0)
+    for code in CODES:
+        loaded, *zero = results[f"code{code}"]
+        high = nested(loaded, temps, 2, f"code {code}")["v(vref)"]
+        ties = max(ties, tie_current(loaded), *(tie_current(data) for data in zero))
+        for temp, data in zip(TEMPERATURES, zero):
+            index = int(np.argmin(np.abs(temps - temp)))
+            points[(code, temp, 1.32)] = high[0, index]
+            points[(code, temp, 1.08)] = high[1, index]
+            vref_zero = data.vector("v(vref)")[1]
+            if vref_zero.size != 1:
+                raise runlog.BenchError(f"code {code}, 0 V, {temp:g} C: {vref_zero.size} values of vref")
+            points[(code, temp, 0.0)] = vref_zero[0]
+    for temp in TEMPERATURES:
+        (low,) = results[f"low{temp:g}"]
+        scale, vref = low.vector("v(vref)")
+        ties = max(ties, tie_current(low))
+        for vdd in LOW_SUPPLIES:
+            index = int(np.argmin(np.abs(scale - vdd)))
+            if abs(scale[index] - vdd) > 1e-6:
+                raise runlog.BenchError(f"low supply sweep at {temp:g} C: no point at {vdd} V")
+            low_points[(UNTRIMMED, temp, vdd)] = vref[index]
+    return points, low_points, ties
 
 
 def model_points(folder, parameter_file):
@@ -276,13 +493,14 @@ def model_points(folder, parameter_file):
         ["vvp", "-n", str(binary), f"+model_params={parameter_file}"],
         capture_output=True, text=True, cwd=folder,
     )
-    (folder / "model.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr or "ERROR" in run.stdout + run.stderr:
+    text = run.stdout + run.stderr
+    (folder / "model.log").write_text(text)
+    if run.returncode != 0:
         raise runlog.BenchError(f"the model run failed, see {folder / 'model.log'}")
 
     points = {}
     finished = 0
-    for line in (run.stdout + run.stderr).splitlines():
+    for line in text.splitlines():
         tokens = line.split()
         if not tokens:
             continue
@@ -291,58 +509,60 @@ def model_points(folder, parameter_file):
             continue
         if tokens[0] != "point" or len(tokens) != 5:
             raise runlog.BenchError(f"model: unreadable line {line!r}")
-        key = (int(tokens[1]), float(tokens[2]), float(tokens[3]))
-        points[key] = float(tokens[4])
+        points[(int(tokens[1]), float(tokens[2]), float(tokens[3]))] = float(tokens[4])
     if finished != 1:
         raise runlog.BenchError("model: the testbench did not reach its $finish once")
-    expected = {(code, temp, vdd) for code in CODES for temp in TEMPERATURES for vdd in SUPPLIES}
-    if set(points) != expected:
-        raise runlog.BenchError(f"model: {len(points)} points printed, {len(expected)} expected")
     return points
 
 
-def circuit_points(folder):
-    points = {}
-    retry = 0
-    for vdd in SUPPLIES:
-        place = folder / f"circuit_{vdd:.2f}"
-        place.mkdir(exist_ok=True)
-        write_init(place)
-        for code in CODES:
-            retry = max(retry, run_code(place, vdd, code))
-            temp, vref = sweep_of(place, code)
-            for wanted in TEMPERATURES:
-                nearest = int(np.argmin(np.abs(temp - wanted)))
-                if abs(temp[nearest] - wanted) > 1e-3:
-                    raise runlog.BenchError(f"code {code}, {vdd} V: no point at {wanted} C")
-                points[(code, wanted, vdd)] = vref[nearest]
-    return points, retry
+def run_all(folder, decks):
+    def one(deck):
+        name, lines, control, results = deck
+        return name, run_deck(folder, name, lines, control, results)
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return dict(pool.map(one, decks))
 
 
 def main():
     folder = runlog.run_dir()
     header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not os.environ.get("SIGNOFF_NETLIST"):
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
         raise runlog.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     write_init(folder)
 
-    params, npn_residual = block_parameters(folder, header)
+    blocks = block_decks(header)
+    results = run_all(folder, blocks + circuit_decks(header, netlist))
+    params, npn_residual = block_parameters([results[name][0] for name, *_ in blocks])
     parameter_file = folder / "model_params.txt"
     write_parameters(parameter_file, params)
     model = model_points(folder, parameter_file)
-    circuit, retry = circuit_points(folder)
+    circuit, circuit_low, ties = circuit_points(results)
+    if ties > TIE_LIMIT:
+        raise runlog.BenchError(f"a gate tie carries {ties * 1e9:.3g} nA, so the decoder drives another level")
 
-    keys = sorted(model)
-    error, index = worst_difference([model[key] for key in keys], [circuit[key] for key in keys])
-    code, temp, vdd = keys[index]
+    compared = sorted((code, temp, vdd) for code in CODES for temp in TEMPERATURES for vdd in SUPPLIES)
+    low = sorted((UNTRIMMED, temp, vdd) for temp in TEMPERATURES for vdd in LOW_SUPPLIES)
+    for keys in (compared, low):
+        missing = [key for key in keys if key not in model]
+        if missing:
+            raise runlog.BenchError(f"model: no point at code {missing[0][0]}, {missing[0][1]:g} C, {missing[0][2]} V")
+
+    error, index = worst_difference([model[key] for key in compared], [circuit[key] for key in compared])
+    code, temp, vdd = compared[index]
+    low_error, low_index = worst_difference([model[key] for key in low], [circuit_low[key] for key in low])
     print(f"err_mv = {error * 1e3:.3f}")
     print(f"worst_code = {code}")
     print(f"worst_temp_c = {temp:g}")
     print(f"worst_vdd = {vdd:g}")
-    print(f"worst_model_v = {model[keys[index]]:.6f}")
-    print(f"worst_circuit_v = {circuit[keys[index]]:.6f}")
+    print(f"worst_model_v = {model[compared[index]]:.6f}")
+    print(f"worst_circuit_v = {circuit[compared[index]]:.6f}")
+    print(f"err_low_mv = {low_error * 1e3:.3f}")
+    print(f"worst_low_temp_c = {low[low_index][1]:g}")
+    print(f"worst_low_vdd = {low[low_index][2]:g}")
     print(f"npn_fit_mv = {npn_residual * 1e3:.3f}")
-    print(f"solver_retry = {retry}")
+    print(f"tie_na = {ties * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
+`timescale 1ns / 1ps
+
 module model_tb;
 
   real vdd;
   real temp_c;
   real vref;
   logic rst_n;
-  logic [2:0] code;
+  logic [3:0] code;
 
   real supplies [3] = '{0.0, 1.08, 1.32};
   real temperatures [3] = '{-10.0, 27.0, 90.0};
@@ -16,12 +18,21 @@ module model_tb;
     rst_n = 1'b1;
     for (int s = 0; s < 3; s++)
       for (int t = 0; t < 3; t++)
-        for (int k = 0; k < 8; k++) begin
+        for (int k = 0; k < 16; k++) begin
           vdd = supplies[s];
           temp_c = temperatures[t];
-          code = k[2:0];
+          code = 4'(k);
           #1 $display("point %0d %.2f %.3f %.9e", k, temp_c, vdd, vref);
         end
+
+    // untrimmed code from 0.3 to 1.08 V
+    code = 4'd8;
+    for (int t = 0; t < 3; t++)
+      for (int m = 30; m <= 108; m += 2) begin
+        vdd = m / 100.0;
+        temp_c = temperatures[t];
+        #1 $display("point 8 %.2f %.3f %.9e", temp_c, vdd, vref);
+      end
     $finish;
   end
 

@@ -18,6 +18,9 @@ COMPILE_NOTICES = [re.compile(r"\S+:\d+: vvp\.tgt sorry: Case unique/unique0 qua
 FIGURE = re.compile(r"(failures|unknown_outputs) = (\d+)")
 FAILURE = re.compile(r"FAIL \S.*")
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
+# the model warns, with the time on a line of its own, whenever a gate is unknown
+MODEL_WARNING = re.compile(r"WARNING: \S*waver_trim_model\.sv:\d+: waver_trim_model: \S.*")
+WARNING_TIME = re.compile(r"Time: \d+\s+Scope: \S+")
 
 
 class BenchError(RuntimeError):
@@ -35,9 +38,15 @@ def read_sim_log(text):
     figures = {}
     failed = []
     finished = 0
+    warned = False
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
         if not line:
+            continue
+        if warned:
+            if not WARNING_TIME.fullmatch(line):
+                raise BenchError(f"simulator line {number} should give the time of the warning above: {line!r}")
+            warned = False
             continue
         figure = FIGURE.fullmatch(line)
         if figure:
@@ -48,6 +57,8 @@ def read_sim_log(text):
             failed.append(line)
         elif FINISH.fullmatch(line):
             finished += 1
+        elif MODEL_WARNING.fullmatch(line):
+            warned = True
         else:
             raise BenchError(f"simulator line {number} not understood: {line!r}")
 

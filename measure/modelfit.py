@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import minimize_scalar
 
 from measure.errors import MeasureError, finite_scalar, finite_vector, same_length
 
@@ -13,9 +13,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 T_NOM_C = 27.0
-
-# the supply share of the ptat current counts as collapsed under 1 % of its full value
-COLLAPSED = 0.01
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -94,49 +91,68 @@ def fit_supply(vdd, values, vdd_nom):
     return intercept, slope / intercept
 
 
-def collapse_share(vdd, vdd_off, vdd_full, knee):
-    """Supply share of the model: zero up to vdd_off, 1 - (1 - rise)^knee up to vdd_full, then one."""
-    rise = np.clip((np.asarray(vdd, dtype=float) - vdd_off) / (vdd_full - vdd_off), 0.0, 1.0)
-    return np.where(rise > 0.0, 1.0 - (1.0 - rise) ** knee, 0.0)
+def share_table(x, current, grid, saturated):
+    """Share of a branch's saturated current at each grid point, from a sweep of its compliance.
 
-
-def fit_collapse(vdd, current, full_current):
-    """vdd_off, vdd_full and the knee exponent of the supply share of a current.
-
-    full_current is what the current would be at each supply if it had not collapsed (its line
-    fit). vdd_off is the last supply of the sweep at which the share is still under 1 %, and
-    vdd_full and the knee are fitted by least squares to the share above it.
+    x is what the branch's compliance depends on (its supply or its headroom). A straight line
+    through the points with x within saturated (low, high) gives the saturated current. The share is
+    the current over that line, clipped to 0..1, one from saturated[0] up, zero at x = 0 when the
+    sweep stops above it, and made non-decreasing, so that a node balance built from it keeps one
+    root.
     """
-    supply = finite_vector("vdd", vdd, minimum=4)
+    position = finite_vector("x", x, minimum=4)
     amps = finite_vector("current", current, minimum=4)
-    full = finite_vector("full_current", full_current, minimum=4)
-    same_length(vdd=supply, current=amps, full_current=full)
-    if np.any(np.diff(supply) <= 0):
-        raise MeasureError("vdd must be strictly increasing")
-    if np.any(full <= 0):
-        raise MeasureError("full_current must be positive")
+    points = finite_vector("grid", grid, minimum=2)
+    same_length(x=position, current=amps)
+    low, high = (finite_scalar("saturated", value) for value in saturated)
+    order = np.argsort(position)
+    position, amps = position[order], amps[order]
+    if np.any(np.diff(position) <= 0):
+        raise MeasureError("x repeats a value")
+    if np.any(np.diff(points) <= 0):
+        raise MeasureError("grid must be strictly increasing")
+    inside = (position >= low) & (position <= high)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {low} and {high}")
 
-    share = amps / full
-    if share[0] >= COLLAPSED:
-        raise MeasureError("the current has not collapsed at the lowest supply of the sweep")
-    if abs(share[-1] - 1.0) > COLLAPSED:
-        raise MeasureError("the current does not reach its full value at the top of the sweep")
-    off_index = int(np.flatnonzero(share >= COLLAPSED)[0]) - 1
-    vdd_off = float(supply[off_index])
-    above = slice(off_index + 1, None)
+    slope, intercept = np.polyfit(position[inside], amps[inside], 1)
+    line = intercept + slope * position
+    if np.any(line[position >= 0] <= 0):
+        raise MeasureError("the saturated line crosses zero within the sweep")
+    share = np.clip(amps / line, 0.0, 1.0)
+    share[position >= low] = 1.0
+    if position[0] > 0:
+        position = np.concatenate([[0.0], position])
+        share = np.concatenate([[0.0], share])
+    return np.maximum.accumulate(np.interp(points, position, share))
 
-    def misfit(values):
-        return collapse_share(supply[above], vdd_off, values[0], values[1]) - share[above]
 
-    first_full = float(supply[np.flatnonzero(np.abs(share - 1.0) > COLLAPSED)[-1] + 1])
-    best = least_squares(
-        misfit, x0=[first_full, 2.0],
-        bounds=([supply[off_index + 1], 0.1], [supply[-1], 50.0]),
-        xtol=1e-12, ftol=1e-12,
-    )
+def fit_share_shift(grid, table, deltas, tables, bound=0.005):
+    """Shift k in V/K of the table's axis that best gives tables[i] at deltas[i] kelvin from its own.
+
+    The model reads a branch's share at x + k·(T - 27 C). Least squares over the grid, k within
+    ±bound.
+    """
+    points = finite_vector("grid", grid, minimum=2)
+    reference = finite_vector("table", table, minimum=2)
+    same_length(grid=points, table=reference)
+    steps = finite_vector("deltas", deltas)
+    if len(tables) != steps.size:
+        raise MeasureError(f"{len(tables)} tables for {steps.size} temperature steps")
+    if np.any(steps == 0):
+        raise MeasureError("a temperature step is zero")
+    others = [finite_vector("tables", values, minimum=2) for values in tables]
+    for values in others:
+        same_length(grid=points, tables=values)
+
+    def misfit(shift):
+        return sum(float(np.sum((np.interp(points + shift * delta, points, reference) - values) ** 2))
+                   for delta, values in zip(steps, others))
+
+    best = minimize_scalar(misfit, bounds=(-bound, bound), method="bounded", options={"xatol": 1e-7})
     if not best.success:
-        raise MeasureError(f"the collapse fit did not converge: {best.message}")
-    return vdd_off, float(best.x[0]), float(best.x[1])
+        raise MeasureError(f"the shift fit did not converge: {best.message}")
+    return float(best.x)
 
 
 def worst_difference(model, reference):

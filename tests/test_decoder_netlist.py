@@ -21,22 +21,12 @@ VDD = 1.2
 HOLD_S = 200e-9
 EDGE_S = 1e-9
 RAIL_MARGIN = 0.1
-PINS = "vdd vss rst_n code0 code1 code2 add_n0 add_n1 add_n2 sub0 sub1 sub2 sub3".split()
-INPUTS = ["rst_n", "code0", "code1", "code2"]
-OUTPUTS = ["add_n0", "add_n1", "add_n2", "sub0", "sub1", "sub2", "sub3"]
-
-# code: (add_n[2:0], sub[3:0])
-TABLE = {
-    0: ("111", "1111"),
-    1: ("111", "1110"),
-    2: ("111", "1100"),
-    3: ("111", "1000"),
-    4: ("111", "0000"),
-    5: ("110", "0000"),
-    6: ("100", "0000"),
-    7: ("000", "0000"),
-}
-RESET_CODE = 4
+ADD_UNITS = 7
+SUB_UNITS = 8
+INPUTS = ["rst_n", "code0", "code1", "code2", "code3"]
+OUTPUTS = [f"add_n{j}" for j in range(ADD_UNITS)] + [f"sub{j}" for j in range(SUB_UNITS)]
+PINS = ["vdd", "vss", *INPUTS, *OUTPUTS]
+RESET_CODE = 8
 
 
 def pdk_root():
@@ -48,16 +38,17 @@ def pdk_root():
 
 
 def expected_levels(rst_n, code):
-    add_n, sub = TABLE[code if rst_n else RESET_CODE]
-    levels = {f"add_n{bit}": int(add_n[2 - bit]) for bit in range(3)}
-    levels.update({f"sub{bit}": int(sub[3 - bit]) for bit in range(4)})
+    """sub[j] is 1 for j < 8 - k, add_n[j] is 0 for j < k - 8; rst_n low gives code 8."""
+    k = code if rst_n else RESET_CODE
+    levels = {f"add_n{j}": 0 if j < k - 8 else 1 for j in range(ADD_UNITS)}
+    levels.update({f"sub{j}": 1 if j < 8 - k else 0 for j in range(SUB_UNITS)})
     return levels
 
 
 def stimulus():
     # rst_n toggles on every vector, so every code is seen with reset both
     # asserted and released
-    return [(step & 1, step >> 1) for step in range(16)]
+    return [(step & 1, step >> 1) for step in range(32)]
 
 
 def pwl(levels):
@@ -100,7 +91,7 @@ def test_truth_table(netlist, tmp_path):
     vectors = stimulus()
     levels = {
         "rst_n": [rst_n for rst_n, _ in vectors],
-        **{f"code{bit}": [(code >> bit) & 1 for _, code in vectors] for bit in range(3)},
+        **{f"code{bit}": [(code >> bit) & 1 for _, code in vectors] for bit in range(4)},
     }
     stop = len(vectors) * HOLD_S
     deck = [

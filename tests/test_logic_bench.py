@@ -19,10 +19,11 @@ def test_passing_run():
 
 
 def test_reset_fault_run():
-    figures, failed = read_sim_log((FIXTURES / "logic_reset_code_three.log").read_text())
-    assert figures == {"failures": 13, "unknown_outputs": 0}
-    assert len(failed) == 13
-    assert failed[0] == "FAIL rst_n low, code xxx: add_n sub = 111 1000, code 4 gives 111 0000"
+    # reset gives code 7: every reset case fails, and an unknown rst_n at code 8 leaves every gate unknown
+    figures, failed = read_sim_log((FIXTURES / "logic_reset_code_seven.log").read_text())
+    assert figures == {"failures": 78, "unknown_outputs": 30}
+    assert len(failed) == 78
+    assert failed[0] == "FAIL rst_n low, code 0: add_n sub = 1111111 00000001, code 8 gives 1111111 00000000"
 
 
 @pytest.mark.parametrize("case, message", [
@@ -30,6 +31,8 @@ def test_reset_fault_run():
     ("logic_no_finish.log", r"\$finish"),
     ("logic_garbled.log", "line 1 not understood"),
     ("logic_no_unknown.log", "no unknown_outputs"),
+    ("logic_warning_no_time.log", "time of the warning"),
+    ("logic_foreign_warning.log", "line 1 not understood"),
 ])
 def test_bad_run_fails(case, message):
     with pytest.raises(BenchError, match=message):

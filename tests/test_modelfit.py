@@ -9,13 +9,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.modelfit import (  # noqa: E402
-    collapse_share,
-    fit_collapse,
     fit_npn_law,
+    fit_share_shift,
     fit_supply,
     fit_temperature,
     npn_ve,
     read_parameters,
+    share_table,
     worst_difference,
     write_parameters,
 )
@@ -99,43 +99,69 @@ def test_supply_fit_needs_two_supplies():
         fit_supply([1.2, 1.2], [1.0, 1.0], 1.2)
 
 
-# supply collapse
+# branch compliance
 
 
-def collapse_curve(off, full, knee):
-    supplies = np.round(np.arange(0.0, 1.3201, 0.01), 6)
-    rise = np.clip((supplies - off) / (full - off), 0.0, 1.0)
-    share = np.where(supplies <= off, 0.0, 1.0 - (1.0 - rise) ** knee)
-    return supplies, 3e-7 * share, np.full(supplies.shape, 3e-7)
+GRID = 0.02 * np.arange(67)
 
 
-def test_collapse_share_by_hand():
-    share = collapse_share([0.0, 0.35, 0.575, 0.8, 1.2], 0.35, 0.8, 2.0)
-    assert share == pytest.approx([0.0, 0.0, 0.75, 1.0, 1.0], abs=1e-12)
+def compliance_curve(start, width, slope=0.01):
+    """A branch rising linearly from start over width volts, with a saturated slope per volt."""
+    x = np.round(np.arange(0.1, 1.3201, 0.02), 6)
+    return x, 3e-7 * np.clip((x - start) / width, 0.0, 1.0) * (1.0 + slope * (x - 1.2))
 
 
-def test_collapse_recovered():
-    supplies, current, full = collapse_curve(0.35, 0.8, 1.5)
-    off, top, knee = fit_collapse(supplies, current, full)
-    assert off == pytest.approx(0.35, abs=1e-9)
-    assert top == pytest.approx(0.8, abs=1e-6)
-    assert knee == pytest.approx(1.5, rel=1e-5)
+@pytest.mark.parametrize("order", [1, -1])
+def test_share_table_by_hand(order):
+    x, current = compliance_curve(0.3, 0.4)
+    table = share_table(x[::order], current[::order], GRID, (1.08, 1.32))
+    # zero up to 0.3 V, half at 0.5 V, one from 0.7 V; the saturated slope is divided out
+    assert table[0] == 0.0
+    assert table[15] == pytest.approx(0.0, abs=1e-12)
+    assert table[25] == pytest.approx(0.5, abs=1e-9)
+    assert table[35:] == pytest.approx(1.0, abs=1e-9)
 
 
-@pytest.mark.parametrize(
-    "edit",
-    ["never_collapses", "never_full", "descending"],
-)
-def test_collapse_rejects_bad_input(edit):
-    supplies, current, full = collapse_curve(0.35, 0.8, 1.5)
-    if edit == "never_collapses":
-        current = current + 0.1 * full
-    elif edit == "never_full":
-        current = 0.5 * current
+def test_share_table_is_one_from_the_saturated_range_and_never_falls():
+    x, current = compliance_curve(0.3, 0.4)
+    current[30] *= 0.9
+    table = share_table(x, current, GRID, (0.5, 1.32))
+    assert table[25:] == pytest.approx(1.0)
+    assert np.all(np.diff(table) >= 0)
+
+
+@pytest.mark.parametrize("edit", ["too_few_saturated", "repeated", "nan", "negative_line"])
+def test_share_table_rejects_bad_input(edit):
+    x, current = compliance_curve(0.3, 0.4)
+    saturated = (1.08, 1.32)
+    if edit == "too_few_saturated":
+        saturated = (1.33, 1.5)
+    elif edit == "repeated":
+        x[3] = x[2]
+    elif edit == "nan":
+        current[5] = np.nan
     else:
-        supplies = supplies[::-1]
+        current = -current
     with pytest.raises(MeasureError):
-        fit_collapse(supplies, current, full)
+        share_table(x, current, GRID, saturated)
+
+
+@pytest.mark.parametrize("shift", [1.5e-3, -0.8e-3])
+def test_share_shift_recovered(shift):
+    table = np.clip((GRID - 0.3) / 0.4, 0.0, 1.0)
+    deltas = np.array([-37.0, 63.0])
+    shifted = [np.clip((GRID + shift * delta - 0.3) / 0.4, 0.0, 1.0) for delta in deltas]
+    assert fit_share_shift(GRID, table, deltas, shifted) == pytest.approx(shift, abs=2e-6)
+
+
+def test_share_shift_rejects_bad_input():
+    table = np.clip((GRID - 0.3) / 0.4, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        fit_share_shift(GRID, table, [-37.0, 63.0], [table])
+    with pytest.raises(MeasureError):
+        fit_share_shift(GRID, table, [0.0], [table])
+    with pytest.raises(MeasureError):
+        fit_share_shift(GRID, table, [63.0], [table[:-1]])
 
 
 # worst difference
@@ -164,12 +190,6 @@ def test_parameter_file_round_trip(tmp_path):
     values = {"i1_27": 4.7e-7, "nf": 1.027, "r1_tc1": -0.0023}
     write_parameters(tmp_path / "params.txt", values)
     assert read_parameters(tmp_path / "params.txt") == pytest.approx(values, rel=1e-11)
-
-
-def test_parameter_file_typed_case():
-    values = read_parameters(CASES / "model_loaded.txt")
-    assert len(values) == 31
-    assert values["r2_27"] == 388500.0
 
 
 @pytest.mark.parametrize("name", ["model_garbled.txt", "model_absent.txt"])
