@@ -64,8 +64,9 @@ COMPLIANCE_BOTTOM = 0.1
 # vref between these is taken as saturated for the subtract units
 SUB_SATURATED = (0.5, 0.6)
 
-# a tie carries the leakage of its gate line; more means that the decoder drives another level
-TIE_LIMIT = 10e-9
+# a tie carries the leakage of its gate line (17 nA at fast, 90 C); a decoder output at the other
+# level would drive tens of microamps into it
+TIE_LIMIT = 1e-6
 
 I1_PROBE = "@n.xptat_{copy}.xmp2.nsg13_lv_pmos[ids]"
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")

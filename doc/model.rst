@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-model/waver_trim_model.sv is a real-number SystemVerilog model of waver_trim for chip-level simulation. It has the digital ports of the IP, real inputs for the supply and the temperature, and a real output for VREF. The seven switch gates come from the decoder itself (logic/wt_decoder.sv, instance ``decoder``), so a testbench can read ``dut.decoder.add_n`` and ``dut.decoder.sub``.
+model/waver_trim_model.sv is a real-number SystemVerilog model of waver_trim for chip-level simulation. It has the digital ports of the IP, real inputs for the supply and the temperature, and a real output for VREF. The fifteen switch gates come from the decoder itself (logic/wt_decoder.sv, instance ``decoder``), so a testbench can read ``dut.decoder.add_n`` and ``dut.decoder.sub``.
 
 .. list-table::
    :header-rows: 1
@@ -17,37 +17,40 @@ model/waver_trim_model.sv is a real-number SystemVerilog model of waver_trim for
      - junction temperature in degrees C
    * - rst_n
      - input logic
-     - active low, forces code 4
-   * - code[2:0]
+     - active low, forces code 8
+   * - code[3:0]
      - input logic
-     - trim code k
+     - trim code k, which applies k − 8 steps
    * - vref
      - output real
-     - VREF in volts, recomputed whenever an input changes
+     - VREF in volts, recomputed whenever an input or a switch gate changes
 
-The model compiles with ``iverilog -g2012 model/waver_trim_model.sv logic/wt_decoder.sv TESTBENCH``.
+The model compiles with ``iverilog -g2012 model/waver_trim_model.sv logic/wt_decoder.sv TESTBENCH``. It carries a timescale of 1 ns, so the testbench needs one too.
 
 Equations
 ---------
 
-The model solves the node equations of the architecture with the loaded CTAT branch:
+The model solves the node equations of the architecture with the loaded CTAT branch and the compliance of each branch:
 
 .. code-block:: none
 
-   I1 = I1(T, vdd),   I4 = S1·I1
-   Iq = S2·I1 − I5,   VE = nf·VT·ln(1 + Iq/IS(T)),   I5 = (VE − VR)/R2
-   VR·(1/R1 + 1/R2) = S1·I1 + VE/R2 + n_add·Istep_add·I1 − n_sub·Istep_sub·I1
+   I1 = I1(T, vdd)·core(vdd)
+   I4 = S1·I1·out(vdd − VR),   I3 = S2·I1·ctat(vdd − VE)
+   I3 = IS(T)·(exp(VE/(nf·VT)) − 1) + (VE − VR)/R2
+   VR/R1 + (VR − VE)/R2 = I4 + I1·(n_add·Istep_add·add(vdd − VR) − n_sub·Istep_sub·sub(VR))
 
-n_add is the number of add_n bits that are low and n_sub the number of sub bits that are high. VE and VR are found by eight fixed-point iterations. Their loop gain is about 0.07, so the iteration error is far below a microvolt. IS(T) has the usual form, IS(T) = is_27·r^(xti/nf)·exp((r − 1)·eg/(nf·VT)) with r = T/300.15 K. The 1 inside the logarithm keeps VE at zero when the branch carries no current.
+n_add is the number of add_n bits that are low and n_sub the number of sub bits that are high, so the add and subtract steps are separate. IS(T) = is_27·r^(xti/nf)·exp((r − 1)·eg/(nf·VT)) with r = T/300.15 K. Every temperature dependence of I1, S1, S2, R1, R2 and the steps is a polynomial in dT = T − 27 C relative to its value at 27 C, and I1, S1 and S2 carry a slope per volt around vdd_nom.
 
-Every temperature dependence is a polynomial in dT = T − 27 C, relative to the value at 27 C. I1 also carries its supply dependence, which is linear around vdd_nom in the working range. Below vdd_full the current falls as 1 − (1 − rise)^supply_knee, where rise goes from 0 at vdd_off to 1 at vdd_full, and it is zero at and below vdd_off. VREF is therefore 0 V without a supply, so a power-up or a supply loss in a chip simulation shows no valid reference until the supply passes vdd_off.
+core, out, ctat, add and sub are the shares of each branch's saturated current. Each is a table of 67 points from 0 to 1.32 V in 20 mV steps against what sets its compliance (the supply for the PTAT core, the headroom below vdd for the PMOS mirrors and add units, VREF for the subtract units), read with linear interpolation at x + shift·dT. The shares are 1 in the working range, so only supplies below about 0.9 V see them.
 
-VREF is −1.0 V (the localparam ``VREF_UNKNOWN``) while any switch gate is x or z, or while vdd or temp_c is not a number. A reference never sits below ground, so the value cannot pass for a voltage.
+Both node balances fall monotonically as their own node voltage rises, so each has one root between 0 V and vdd. The model brackets VE in that range, and for each trial VE brackets VR, with a secant step kept inside the bracket whose stale end is halved (Illinois method), at most 200 steps or until the bracket is narrower than 1 pV. VREF therefore never leaves 0 V to vdd, and it is 0 V without a supply.
+
+VREF is −1.0 V (the localparam ``VREF_INVALID``) while any switch gate is x or z, which an unknown code with rst_n high or an unknown rst_n gives, and while vdd lies outside 0 V to vdd_max or temp_c outside temp_min to temp_max. Each entry into such a state gives a ``$warning``. A reference never sits below ground, so the value cannot pass for a code's voltage.
 
 Parameters
 ----------
 
-The parameters are read at time 0 from the file named by ``+model_params=PATH``. Each line holds a name and a number, and ``#`` starts a comment. A file with an unknown name, a name given twice, a missing name or a line that does not hold exactly one number stops the simulation with ``$fatal``. Without the plusarg the model uses its built-in values, which the model bench fitted at the typical corner.
+The parameters are read at time 0 from the file named by ``+model_params=PATH``. Each line holds a name and a number, and ``#`` starts a comment. Table entries are named after their table and point (``core_share_0`` to ``core_share_66``). A file with an unknown name, a name given twice, a missing name, a share outside 0 to 1 or a line that does not hold exactly one number stops the simulation with ``$fatal``. Without the plusarg the model uses its built-in values, which the model bench fitted at the typical corner on the schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -57,186 +60,77 @@ The parameters are read at time 0 from the file named by ``+model_params=PATH``.
      - Block simulation
    * - i1_27, i1_tc1 to i1_tc3, i1_line, vdd_nom
      - I1 at 27 C and vdd_nom, its cubic in dT and its slope per volt
-     - drain current of MP2 in wt_ptat with wt_bias and wt_startup, loaded by one wt_ctat, wt_out and wt_tca, -10 to 90 C in 5 C steps at 1.08, 1.2 and 1.32 V
-   * - vdd_off, vdd_full, supply_knee
-     - supply below which I1 is zero, supply above which it is whole, shape between
-     - wt_ptat with wt_bias and wt_startup, supply swept from 1.32 V down to 0 V in 10 mV steps at the corner's temperature
+     - drain current of MP2 in wt_ptat with wt_bias and wt_startup, loaded by one wt_ctat, wt_out and wt_tca, −10 to 90 C in 5 C steps at 1.08, 1.2 and 1.32 V
    * - s1, s1_tc1, s1_line, s2, s2_tc1, s2_line
      - mirror ratios of the output and CTAT branches to I1
-     - supply current of wt_out (vref held at 0.55 V) and of wt_ctat (into its own npn13G2) over I1, same sweep as I1
+     - supply current of wt_out (vref held at 0.55 V) and of wt_ctat (into its own npn13G2) over I1, same sweep
    * - is_27, nf, xti, eg
      - law of the diode-connected npn13G2
-     - wt_ctat with its mirror off and a current forced into ve, 25 nA to 3 uA, -10 to 90 C in 10 C steps, fitted by least squares where the current lies between 40 % and 100 % of S2·I1
+     - wt_ctat with its mirror off and a current forced into ve, 25 nA to 3 uA, −10 to 90 C in 10 C steps, fitted where the current lies between 40 % and 100 % of S2·I1
    * - r1_27, r1_tc1, r1_tc2, r2_27, r2_tc1, r2_tc2
-     - R1 and R2 of the kit's rhigh with the segments of wt_out
+     - R1 and R2 as drawn in wt_out
      - wt_out with its mirror off, vref held at 0.55 V and ve following the CTAT branch, same sweep as I1
-   * - istep_add, istep_add_tc1, istep_add_tc2, istep_sub, istep_sub_tc1, istep_sub_tc2
-     - add and subtract step as fractions of I1
-     - wt_tca into vref held at 0.55 V with every switch off, every add unit on and every subtract unit on, each with its own loaded wt_ptat, same sweep as I1
+   * - istep_add, istep_sub and their tc1, tc2
+     - add and subtract step as shares of I1
+     - wt_tca into vref held at 0.55 V with every unit dumped, the seven add units on and the eight subtract units on, each with its own loaded wt_ptat, same sweep as I1
+   * - core_share, out_share, ctat_share, add_share, sub_share
+     - branch compliance at 27 C
+     - one sweep from 1.32 V down to 0.1 V in 20 mV steps of the supply of wt_ptat, wt_bias, wt_startup and wt_ctat (core and ctat), and of the node into which wt_out, the add units and the subtract units drive from a 1.32 V supply
+   * - core_shift, out_shift, ctat_shift, add_shift, sub_shift
+     - shift of each table's axis per kelvin
+     - the same sweep at −10 and 90 C, least squares over the table
+   * - vdd_max, temp_min, temp_max
+     - fitted range, 1.32 V and −10 to 90 C
+     - the ranges of the sweeps
 
-The PTAT block must carry its real loads, because the gate current of the PMOS units of wt_tca into pg (2.5 nA at typical, 27 C) moves I1 by 0.8 %. With three copies of wt_tca on one core, I1 came out 1.6 % low against the whole circuit and the model 3 to 5 mV off, and on wt_ptat alone I1 came out 0.9 % high.
+A share is the current over a straight line through its saturated range (1.08 to 1.32 V of supply, 0.53 to 0.77 V of headroom, 0.5 to 0.6 V of VREF), clipped to 0 to 1 and made non-decreasing. The unit counts come from the ports of ip/wt_tca.sp.
 
 Model bench
 -----------
 
-The command bench ``model`` (benches/model.py) prints err_mv for the row model_agree of the specification. At each corner it runs the block simulations above through $SIGNOFF_HEADER with the schematics of ip/, writes the parameter file and runs the model in Icarus (benches/model_tb.sv) for the eight codes at -10, 27 and 90 C and at 0, 1.08 and 1.32 V. It then runs the whole reference with the extracted core of $SIGNOFF_NETLIST as the trim bench does, one ngspice process for each code and supply, with a DC sweep from 90 down to -10 C in 1 C steps and the same retries. err_mv is the largest difference of VREF between model and circuit over the 72 points. The bench also prints the code, temperature and supply of that point, both values there, the largest residual of the npn13G2 law in its fit window (npn_fit_mv) and the retry set the circuit needed. A simulation that fails every retry or an Icarus error fails the bench.
+The command bench ``model`` (benches/model.py) prints err_mv for the locked row model_agree and err_low_mv for the own row model_low_supply. At each corner it runs the block simulations above through $SIGNOFF_HEADER with the schematics of ip/, writes the parameter file and runs the model in Icarus (benches/model_tb.sv). It then simulates the whole waver_trim with the core of $SIGNOFF_NETLIST, the start-up and the synthesised decoder: for each code one deck with a DC sweep from 90 down to −10 C in 1 C steps at 1.32 and 1.08 V and an operating point at 0 V for each of −10, 27 and 90 C, and for code 8 one deck for each of these temperatures with a DC sweep of vdd from 1.32 down to 0.3 V in 20 mV steps. Each deck is one ngspice process, and two run at a time.
 
-The results below come from ``make model-bench``, which runs ``signoff sim signoff/waver_trim.toml model --corner tt,slow,fast --samples 0 -j 3 --out build/model/sim``. The CPU time is the user time of ``/usr/bin/time signoff sim signoff/waver_trim.toml model --corner CORNER --samples 0`` for one corner alone.
+err_mv is the largest difference of VREF between model and circuit over the sixteen codes at −10, 27 and 90 C and 0, 1.08 and 1.32 V. err_low_mv is the largest over code 8 from 0.3 to 1.08 V at the same temperatures. The bench also prints the worst points, the largest residual of the npn13G2 law in its fit window (npn_fit_mv) and the largest tie current (tie_na).
+
+Source stepping fails on the whole circuit when the decoder alone drives the switch gates, and the operating point then falls back to a transient one. Each gate line is therefore tied to its decoder's level by a 0 V source in parallel with the decoder output. The ties carry only the leakage of the lines (up to 17 nA at fast, 90 C), and the bench fails when one carries more than 1 uA, which would mean that the decoder drives the other level.
+
+The figures below come from ``signoff sim signoff/sch.toml model --corner tt,slow,fast --samples 0 -j 1 --out build/model/sim``, where signoff/sch.toml is the configuration without the layout of wt_core, so the core is the schematic. The drawn core of the second version was not yet made. The CPU time is the user time of ``signoff sim signoff/sch.toml model --corner CORNER --samples 0`` for one corner alone, of which the block simulations take about 60 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - err_mv (limit 2)
-     - Worst point
-     - npn_fit_mv
+     - err_low_mv (limit 10)
+     - Worst low-supply point
      - CPU time
    * - tt
-     - 0.152
-     - code 0, 90 C, 1.32 V
-     - 0.131
-     - 73 s
+     - 0.073
+     - 36.6
+     - 90 C, 0.34 V
+     - 178 s
    * - slow
-     - 0.145
-     - code 0, 90 C, 1.08 V
-     - 0.137
-     - 70 s
+     - 0.072
+     - 24.2
+     - 90 C, 0.38 V
+     - 140 s
    * - fast
-     - 0.218
-     - code 0, 90 C, 1.32 V
-     - 0.142
-     - 71 s
+     - 0.124
+     - 46.6
+     - 90 C, 0.32 V
+     - 110 s
 
-Of each run 20 to 24 s go to the block simulations and the rest to the 24 sweeps of the whole circuit. On the schematic core (``--schematic``) the typical corner gives 0.097 mV, and there the extracted and the schematic core differ by at most 0.07 mV over the 1 C sweeps.
+The row model_low_supply is not met. At 27 C the model stays within 10 mV, and the error grows at −10 and 90 C below 0.5 V. A one-off run of the whole circuit at tt, 27 C with the branch currents saved (not kept as a bench) showed I1 within 0.1 % of the PTAT block's sweep and the CTAT share as the table gives it, while the output mirror carried 93 to 95 % of S1·I1 at 0.54 to 0.6 V with 0.14 V of headroom, where its table reads 1. Below 0.7 V the cascode bias pc falls to a few tens of millivolts, so the output mirror's compliance depends on the supply as well as on its headroom, and a table measured at 1.32 V cannot follow it.
 
-The planted fault tests/faults/sub_switch_to_dump.patch puts the drain of the switch of subtract unit 3 on sdump. The fault run copies build/ as it was, and signoff refuses an extraction that no longer matches the patched schematic, so the fault's build step makes the drawn core again (``make -B layout``). The model then takes its subtract step from four units of which one never reaches vref, while in the circuit codes 0 to 3 lose the whole step of unit 3. Run by hand on a patched copy with the core rebuilt, the bench gave err_mv of 5.30, 5.27 and 5.34 mV at tt, slow and fast, at code 3, 90 C, 1.32 V.
+The planted fault tests/faults/sub_switch_to_dump.patch puts the drain of one subtract switch on sdump, so that the circuit loses that unit's step while the model takes its subtract step from every unit. Its [[fault]] entry expects model_agree to fail. It has not been run against this bench, since the patch is being made again for the second version's wt_tca.
 
-VREF over temperature
----------------------
+Records
+-------
 
-``make model-vref`` runs the model bench at the three corners and then ``python3 model/records.py vref --sim build/model/sim --out build/model/vref``, which evaluates the model from -10 to 90 C in 1 C steps with each corner's parameter file, and compares every point with the 1 C sweeps of the extracted core that the bench left behind. The curves are written to build/model/vref. At 1.08 V:
+``make model-vref`` runs the model bench at the three corners and then ``python3 model/records.py vref --sim build/model/sim --out build/model/vref``, which evaluates the model (model/trim_tb.sv) for the sixteen codes from −10 to 90 C in 1 C steps with each corner's parameter file at 1.08 and 1.32 V, picks the code by the two-temperature method, and compares every point with the code sweeps of the whole circuit that the bench left behind.
 
-.. list-table::
-   :header-rows: 1
+``make model-yield`` runs the block simulations of the model bench for the 40 mismatch samples at slow, draws 1000 parameter sets from their mean and correlation with seed 1, and trims each set at 1.08 V by the two-temperature method.
 
-   * - Code
-     - VREF at -10, 27 and 90 C, slow (mV)
-     - Box TC, slow (ppm/C)
-     - Box TC, tt (ppm/C)
-     - Box TC, fast (ppm/C)
-   * - 0
-     - 522.01, 520.69, 517.41
-     - 88.4
-     - 92.7
-     - 89.6
-   * - 1
-     - 527.73, 526.87, 524.39
-     - 63.3
-     - 67.7
-     - 65.3
-   * - 2
-     - 533.43, 533.05, 531.38
-     - 38.9
-     - 43.1
-     - 41.4
-   * - 3
-     - 539.12, 539.22, 538.35
-     - 17.5
-     - 20.4
-     - 18.8
-   * - 4
-     - 544.80, 545.38, 545.32
-     - 11.3
-     - 7.0
-     - 5.2
-   * - 5
-     - 550.61, 551.86, 553.08
-     - 44.9
-     - 39.9
-     - 39.2
-   * - 6
-     - 556.40, 558.34, 560.84
-     - 79.5
-     - 74.3
-     - 72.6
-   * - 7
-     - 562.19, 564.81, 568.59
-     - 113.3
-     - 108.0
-     - 105.2
+The VREF record was run on the bench output named above (schematic core). The model stays within 0.151 mV of the whole circuit over every code, temperature, corner and supply, and the two-temperature method picks code 6 at tt (box TC 7.3 ppm/C at 1.08 V), 7 at slow (8.5 ppm/C) and 4 at fast (4.2 ppm/C), at both supplies. These are model figures of the nominal sample.
 
-The two-temperature method picks code 4 at every corner and at both supplies. Over the whole sweep the model stays within 0.22 mV of the extracted core at every code, corner and supply.
-
-Trim yield
-----------
-
-``make model-yield`` runs the model bench at the three corners and then ``python3 model/records.py yield --sim build/model/sim --out build/model/yield``. The block simulations of the model bench are run for the 40 mismatch samples at slow (the kit's mismatch sections with seeds 1 to 40, in the header form that signoff uses for samples). Because every block instance draws its own mismatch, each parameter carries the spread of the block that it comes from. The 40 parameter sets give a mean and a correlation matrix (is_27 on a log scale), and 1000 sets are drawn from that normal distribution with seed 1. The model (model/trim_tb.sv) gives VREF at 1.08 V from -10 to 90 C in 1 C steps for the eight codes, and for a 4-bit trim with 16 codes of half a step over the same range, in which code k applies k − 8 half steps. Each set is trimmed by the two-temperature method, and its box TC is normalised to VREF at 27 C. The run took 5.8 min of wall time and 17 CPU minutes on three cores.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Model runs
-     - Yield at 50 ppm/C
-     - TC mean, sigma (ppm/C)
-     - 90 % of parts at or under (ppm/C)
-     - Worst (ppm/C)
-   * - 40 block samples, 3-bit
-     - 40 of 40
-     - 10.95, 3.23
-     - 14.2
-     - 19.7
-   * - 1000 drawn sets, code 4 untrimmed
-     - 989 of 1000
-     - 18.16, 10.33
-     - 33.2
-     - 69.1
-   * - 1000 drawn sets, 3-bit
-     - 1000 of 1000
-     - 10.87, 2.95
-     - 15.2
-     - 20.6
-   * - 1000 drawn sets, 4-bit
-     - 1000 of 1000
-     - 8.77, 1.41
-     - 10.7
-     - 13.3
-
-.. list-table:: Share of the 1000 drawn sets at or under a TC limit
-   :header-rows: 1
-
-   * - Trim
-     - 10 ppm/C
-     - 15 ppm/C
-     - 20 ppm/C
-     - 25 ppm/C
-     - 30 ppm/C
-     - 40 ppm/C
-     - 50 ppm/C
-   * - untrimmed
-     - 24.3 %
-     - 50.0 %
-     - 66.1 %
-     - 79.4 %
-     - 86.9 %
-     - 95.2 %
-     - 98.9 %
-   * - 3-bit
-     - 46.7 %
-     - 88.6 %
-     - 99.7 %
-     - 100 %
-     - 100 %
-     - 100 %
-     - 100 %
-   * - 4-bit
-     - 81.7 %
-     - 100 %
-     - 100 %
-     - 100 %
-     - 100 %
-     - 100 %
-     - 100 %
-
-The 3-bit trim picked codes 1 to 5 (3, 70, 368, 499 and 60 sets). The largest relative spreads among the parameters are those of is_27 (13 %), istep_sub (2.0 %), i1_27 (1.0 %) and the mirror ratios (0.4 to 0.5 %).
-
-The published design (A CMOS Bandgap Reference Circuit with a Temperature Coefficient Adjustment Block, Section IV.B and the Abstract) reports from a 1000-sample Monte Carlo at 1.0 V a TC of 24 ppm/C mean and 10 ppm/C sigma without the trim block and 18 ppm/C mean and 4.8 ppm/C sigma with its 3-bit block, and a TC under 26.6 ppm/C for 90 % of its circuits. The model of waver-trim gives 18.2 and 10.3 ppm/C untrimmed, 10.9 and 3.0 ppm/C with the 3-bit trim, and 90 % of parts under 15.2 ppm/C. Section IV.A of that paper found the gain from more bits small beside its cost, which it read from its curves of valid circuits against the TC limit. Here the 4-bit trim moves the 90 % point from 15.2 to 10.7 ppm/C, while both trims pass every drawn set at the 50 ppm/C limit of the specification. The figures compare different processes, supplies and mismatch models, and the model's spread covers block mismatch only as the block simulations draw it.
+The yield record has not been run for the second version. The first version's figures (3-bit trim) no longer describe the IP.

@@ -4,9 +4,10 @@ MODEL_SIM := $(MODEL_RECORDS)/sim/spec/model
 
 .PHONY: model-bench model-vref model-yield
 
-# the model bench at the three corners, whose parameter files and sweeps the records read
+# the model bench at the three corners, whose parameter files and sweeps the records read; one corner at a
+# time, since each runs two ngspice processes
 model-bench: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
-	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3 --out $(MODEL_RECORDS)/sim
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 1 --out $(MODEL_RECORDS)/sim
 
 model-vref: model-bench
 	python3 model/records.py vref --sim $(MODEL_RECORDS)/sim --out $(MODEL_RECORDS)/vref | tee $(MODEL_RECORDS)/vref.log

@@ -5,7 +5,7 @@ import argparse
 import re
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +20,7 @@ from measure.boxtc import box_tc_ppm  # noqa: E402
 from measure.modelfit import read_parameters, worst_difference, write_parameters  # noqa: E402
 from measure.trimpick import two_temperature_pick  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from model import block_parameters  # noqa: E402
-from trim import write_init  # noqa: E402
+from model import CODES, block_decks, block_parameters, nested, run_all, write_init  # noqa: E402
 
 SOURCES = ("model/waver_trim_model.sv", "logic/wt_decoder.sv", "model/trim_tb.sv")
 CORNERS = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
@@ -52,21 +51,20 @@ def compile_model(folder):
 
 
 def model_curves(binary, params, vdd):
-    """{bits: array [code, temperature]} of VREF for the 3-bit and the half-step 4-bit trim."""
+    """VREF of the model, array [code, temperature]."""
     done = subprocess.run(
         ["vvp", "-n", str(binary), f"+model_params={params}", f"+vdd={vdd}"], capture_output=True, text=True
     )
-    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr or "WARNING" in done.stdout + done.stderr:
         raise RecordError(f"the model run with {params} failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    curves = {"bits3": np.full((8, TEMPS.size), np.nan), "bits4": np.full((16, TEMPS.size), np.nan)}
+    curve = np.full((len(CODES), TEMPS.size), np.nan)
     for line in done.stdout.splitlines():
         tokens = line.split()
-        if tokens and tokens[0] in curves:
-            curves[tokens[0]][int(tokens[1]), int(tokens[2]) + 10] = float(tokens[3])
-    for name, values in curves.items():
-        if not np.all(np.isfinite(values)):
-            raise RecordError(f"the model run with {params} left points of {name} unprinted")
-    return curves
+        if tokens and tokens[0] == "vref":
+            curve[int(tokens[1]), int(tokens[2]) + 10] = float(tokens[3])
+    if not np.all(np.isfinite(curve)):
+        raise RecordError(f"the model run with {params} left points unprinted")
+    return curve
 
 
 def trimmed(curve):
@@ -79,45 +77,53 @@ def trimmed(curve):
 # VREF over temperature
 
 
+def circuit_curves(place):
+    """{vdd: array [code, temperature]} of the whole circuit from the model bench's code sweeps."""
+    curves = {vdd: np.full((len(CODES), TEMPS.size), np.nan) for vdd in (1.32, 1.08)}
+    for code in CODES:
+        sweep = place / f"code{code}_0.txt"
+        if not sweep.is_file():
+            raise RecordError(f"{sweep}: not found")
+        values = nested(read_wrdata(sweep), TEMPS[::-1], 2, str(sweep))["v(vref)"]
+        curves[1.32][code] = values[0, ::-1]
+        curves[1.08][code] = values[1, ::-1]
+    return curves
+
+
 def vref_record(args):
     folder = args.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = compile_model(folder)
     print("VREF of the model over -10 to 90 C in 1 C steps, each corner's parameters from the model bench")
-    for corner, corner_vdd in CORNERS.items():
+    for corner in CORNERS:
         place = args.sim / "spec" / "model" / corner
         params = place / "model_params.txt"
         read_parameters(params)
-        for vdd in sorted({corner_vdd, 1.08, 1.32}):
-            curve = model_curves(binary, params, vdd)["bits3"]
+        circuit = circuit_curves(place)
+        for vdd in (1.08, 1.32):
+            curve = model_curves(binary, params, vdd)
             pick, tc = trimmed(curve)
             print(f"\n{corner}, {vdd:.2f} V: picked code {pick}, box TC {tc:.2f} ppm/C")
-            print("code  vref(-10 C)  vref(27 C)  vref(90 C)  box TC     against the extracted core")
-            for code in range(8):
-                row = (f"{code:4d}  {curve[code, 0]:11.6f}  {curve[code, 37]:10.6f}  {curve[code, -1]:10.6f}"
-                       f"  {box_tc_ppm(TEMPS, curve[code], t_ref=T_REF):6.2f} ppm/C")
-                sweep = place / f"circuit_{vdd:.2f}" / f"sweep{code}.txt"
-                if sweep.is_file():
-                    temp, circuit = read_wrdata(sweep).vector("v(vref)")
-                    order = np.argsort(temp)
-                    if not np.allclose(temp[order], TEMPS, atol=1e-6):
-                        raise RecordError(f"{sweep}: not the -10 to 90 C sweep in 1 C steps")
-                    error, index = worst_difference(curve[code], circuit[order])
-                    row += f"  {error * 1e3:.3f} mV worst, at {TEMPS[index]:g} C"
-                print(row)
+            print("code  vref(-10 C)  vref(27 C)  vref(90 C)  box TC        against the whole circuit")
+            for code in CODES:
+                error, index = worst_difference(curve[code], circuit[vdd][code])
+                print(f"{code:4d}  {curve[code, 0]:11.6f}  {curve[code, 37]:10.6f}  {curve[code, -1]:10.6f}"
+                      f"  {box_tc_ppm(TEMPS, curve[code], t_ref=T_REF):6.2f} ppm/C  {error * 1e3:.3f} mV worst,"
+                      f" at {TEMPS[index]:g} C")
             np.savetxt(folder / f"vref_{corner}_{vdd:.2f}.txt", np.column_stack([TEMPS, curve.T]),
-                       header="temp_c " + " ".join(f"code{code}" for code in range(8)), fmt="%.9g")
+                       header="temp_c " + " ".join(f"code{code}" for code in CODES), fmt="%.9g")
 
 
 # trim yield
 
 
-def sample_parameters(job):
-    seed, header, folder = job
+def sample_parameters(seed, header, folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_init(folder)
     try:
-        params, _ = block_parameters(folder, header)
+        decks = block_decks(header)
+        results = run_all(folder, decks)
+        params, _ = block_parameters([results[name][0] for name, *_ in decks])
     except (runlog.BenchError, MeasureError) as error:
         return seed, None, str(error)
     write_parameters(folder / "model_params.txt", params)
@@ -139,16 +145,14 @@ def yield_record(args):
     if len(MISMATCH.findall(nominal)) != 5 or not re.search(r"\bseed=\d+", nominal):
         raise RecordError("the slow header of the model bench does not have the expected sections")
 
-    # block simulations of the mismatch samples
-    jobs = []
+    # block simulations of the mismatch samples, one after the other, each with its decks two at a time
+    results = []
     for seed in args.seeds:
         place = folder / f"seed_{seed:02d}"
         place.mkdir(parents=True, exist_ok=True)
         header = place / "header.spice"
         header.write_text(re.sub(r"\bseed=\d+", f"seed={seed}", MISMATCH.sub(r"\1_mismatch", nominal)))
-        jobs.append((seed, header, place))
-    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(sample_parameters, jobs))
+        results.append(sample_parameters(seed, header, place))
     failed = [(seed, error) for seed, _, error in results if error]
     for seed, error in failed:
         print(f"seed {seed}: {error}", file=sys.stderr)
@@ -184,29 +188,28 @@ def yield_record(args):
     block_paths = [folder / f"seed_{seed:02d}" / "model_params.txt" for seed in args.seeds]
 
     def figures(path):
-        curves = model_curves(binary, path, CORNERS["slow"])
-        untrimmed = box_tc_ppm(TEMPS, curves["bits3"][4], t_ref=T_REF)
-        pick3, tc3 = trimmed(curves["bits3"])
-        pick4, tc4 = trimmed(curves["bits4"])
-        return untrimmed, pick3, tc3, pick4, tc4
+        curve = model_curves(binary, path, CORNERS["slow"])
+        pick, tc = trimmed(curve)
+        return box_tc_ppm(TEMPS, curve[8], t_ref=T_REF), pick, tc
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         drawn = np.array(list(pool.map(figures, paths)))
         blocks = np.array(list(pool.map(figures, block_paths)))
-    np.savetxt(folder / "drawn.txt", drawn, fmt="%.6g", header="tc_code4_ppm code_3bit tc_3bit_ppm code_4bit tc_4bit_ppm")
+    np.savetxt(folder / "drawn.txt", drawn, fmt="%.6g", header="tc_code8_ppm code tc_ppm")
 
     print(f"parameter spread from {len(args.seeds)} mismatch samples of the block simulations at slow, "
           f"{args.samples} sets drawn with seed {DRAW_SEED}, model at 1.08 V, -10 to 90 C in 1 C steps")
     print("\nparameter       mean           sigma (relative)")
     for column, name in enumerate(names):
+        if "_share_" in name:
+            continue
         values = table[:, column]
         relative = np.std(values, ddof=1) / abs(np.mean(values)) if np.mean(values) else 0.0
         print(f"{name:14s}  {np.mean(values):13.6g}  {relative:.3g}")
 
     print("\nmodel runs                  samples  yield at 50 ppm/C  TC, mean and sigma  90 % below  worst")
-    for label, data in (("block samples, 3-bit", blocks), ("drawn sets, untrimmed", drawn),
-                        ("drawn sets, 3-bit", drawn), ("drawn sets, 4-bit", drawn)):
-        column = {"untrimmed": 0, "4-bit": 4}.get(label.split(", ")[1], 2)
+    for label, data, column in (("block samples, trimmed", blocks, 2), ("drawn sets, untrimmed", drawn, 0),
+                                ("drawn sets, trimmed", drawn, 2)):
         tc = data[:, column]
         passed = int(np.count_nonzero(tc <= TC_LIMIT))
         print(f"{label:26s}  {len(tc):7d}  {passed:5d} ({passed / len(tc):6.1%})"
@@ -214,11 +217,10 @@ def yield_record(args):
 
     print("\nshare of the drawn sets at or under a TC limit")
     print("limit (ppm/C)  " + "  ".join(f"{limit:6g}" for limit in CURVE_LIMITS))
-    for label, column in (("untrimmed", 0), ("3-bit", 2), ("4-bit", 4)):
+    for label, column in (("untrimmed", 0), ("trimmed", 2)):
         shares = [np.count_nonzero(drawn[:, column] <= limit) / len(drawn) for limit in CURVE_LIMITS]
         print(f"{label:13s}  " + "  ".join(f"{share:6.1%}" for share in shares))
-    print("\npicked codes, 3-bit: " + " ".join(
-        f"{code}:{np.count_nonzero(drawn[:, 1] == code)}" for code in range(8)))
+    print("\npicked codes: " + " ".join(f"{code}:{np.count_nonzero(drawn[:, 1] == code)}" for code in CODES))
 
 
 def main():
@@ -228,7 +230,7 @@ def main():
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--seeds", type=parse_seeds, default=parse_seeds("1-40"))
     parser.add_argument("--samples", type=int, default=1000)
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="model runs at a time")
     args = parser.parse_args()
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}, the machine is shared")
