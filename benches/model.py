@@ -182,8 +182,8 @@ CIRCUIT = """
 vdd vdd 0 {vdd}
 xdut vdd 0 vref {rst_n} {code_bits} waver_trim
 {ties}
-* without a start on these nodes the first Newton steps drive the rhigh chains past their vmax,
-* and gmin stepping, source stepping and the transient operating point all fail
+* without a start on vref the first Newton steps drive the rhigh chains past their vmax; with vref
+* alone started, source stepping still failed on the core, so its bias nodes are started too
 .nodeset v(vref)=0.55 v(xdut.pg)={pg} v(xdut.ng)=0.12 v(xdut.xcore.pc)={pc} v(xdut.xcore.nc)=0.47
 .nodeset v(xdut.xcore.ve)=0.66 v(xdut.xcore.xtca.pt)={pt} v(xdut.xcore.xtca.nt)=0.22
 """
