@@ -24,7 +24,9 @@ xdut vdd 0 vref rst_n code0 code1 code2 code3 waver_trim
 * next stage, 2 pF of mim
 xload vref 0 cap_cmim w=36.5u l=36.5u
 
-.option reltol=1e-4 noopiter method=gear
+* a tighter charge tolerance, because with the default one the step from code 0 to 15, where fifteen
+* switch pairs move at once, stopped with timestep too small at pc
+.option reltol=1e-4 noopiter method=gear chgtol=1e-16
 
 .control
 set num_threads=1

@@ -28,15 +28,14 @@ rcode15 hi15 code15 1k
 xdut15 vdd 0 vref15 rst_n15 code15 code15 code15 code15 waver_trim
 xload15 vref15 0 cap_cmim w=36.5u l=36.5u
 
+* the sweep starts at 0 V, where the operating point is trivial, because gmin and source stepping
+* fail at every supply (design failure note Operating point from scratch)
 .control
 set num_threads=1
 
-* operating point by a 200 us transient from 0 V on every node, since gmin and source stepping fail
-* (design failure note Operating point from scratch); the log check accepts it only when chosen here
-optran 0 0 0 100n 200u 0
 set wr_vecnames
 save v(vref0) v(vref8) v(vref15)
-dc vdd 1.08 1.32 0.01
+dc vdd 0 1.32 0.01
 wrdata line.txt v(vref0) v(vref8) v(vref15)
 .endc
 
