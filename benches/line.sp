@@ -30,12 +30,15 @@ xload15 vref15 0 cap_cmim w=36.5u l=36.5u
 
 * the sweep starts at 0 V, where the operating point is trivial, because gmin and source stepping
 * fail at every supply (design failure note Operating point from scratch)
+* 200 Newton iterations a point, because where the start-up lets go at -10 C the 20 of the
+* configuration failed at slow
+.option itl2=200
 .control
 set num_threads=1
 
 set wr_vecnames
 save v(vref0) v(vref8) v(vref15)
-dc vdd 0 1.32 0.01
+dc vdd 0 1.32 0.005
 wrdata line.txt v(vref0) v(vref8) v(vref15)
 .endc
 

@@ -1,0 +1,123 @@
+"""Operating point of the whole reference, started from a supply sweep.
+
+From scratch, gmin and source stepping fail on this circuit at most corners, and the transient
+operating point fails in the npn13G2 (design failure note Operating point from scratch). A DC sweep
+of the supply from 0 V, where the operating point is trivial, follows the power-up and converges.
+Its last point, given to the next deck as a nodeset of every node, lets the first Newton iteration
+converge at once, so that deck runs with gmin and source stepping turned off. A transient operating
+point in that deck is a failure, as in every bench.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import runlog
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# first iteration on, from the nodesets; gmin and source stepping off
+START = "optran 1 0 0 100n 10u 0"
+SWEEP_STEP = 0.005
+# where the start-up lets go at -10 C the 20 Newton iterations a point of the configuration failed
+SWEEP_ITERATIONS = 200
+VALUES_A_LINE = 12
+
+
+def kit_file(*parts):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise runlog.BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root, "ihp-sg13g2", *parts)
+    if not path.exists():
+        raise runlog.BenchError(f"{path}: not found")
+    return path
+
+
+def includes():
+    """The corner's header, the netlist under test and the levels above it, the decoder and its cells."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise runlog.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    decoder = ROOT / "build" / "wt_decoder.sp"
+    if not decoder.is_file():
+        raise runlog.BenchError(f"{decoder}: not built, run make")
+    cells = kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    lines = [f".include {header}", f".include {netlist}"]
+    # the core comes from the netlist once it is a listed cell (its extracted layout)
+    if not re.search(r"^\.subckt\s+wt_core\s", Path(netlist).read_text(), re.I | re.M):
+        lines.append(f".include {ROOT / 'ip' / 'wt_core.sp'}")
+    lines += [f".include {ROOT / 'ip' / 'waver_trim.sp'}", f".include {decoder}", f".include {cells}"]
+    return lines
+
+
+def write_init(folder):
+    # the kit's compact models, loaded the way its own .spiceinit does
+    init = [f"osdi '{kit_file('libs.tech', 'ngspice', 'osdi', name)}'" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def simulate(folder, deck):
+    log = Path(deck).with_suffix(".log")
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise runlog.BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    runlog.check_log(log)
+
+
+def read_last_point(path):
+    """Node voltages of the last row of a wrdata file written with wr_vecnames."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise runlog.BenchError(f"{path}: no sweep written")
+    names, last = rows[0], rows[-1]
+    sweep = float(last[0])
+    if len(names) != len(last) or len(names) % 2:
+        raise runlog.BenchError(f"{path}: {len(names)} names and {len(last)} values in the last row")
+    values = {}
+    for index in range(0, len(names), 2):
+        name = names[index + 1]
+        if "#" in name or name.startswith(("i(", "@")):
+            continue
+        try:
+            values[name] = float(last[index + 1])
+        except ValueError:
+            raise runlog.BenchError(f"{path}: {name} = {last[index + 1]!r}") from None
+    if not values:
+        raise runlog.BenchError(f"{path}: no node voltages")
+    return sweep, values
+
+
+def settle(folder, name, body, vdd, source="vdd"):
+    """Node voltages at vdd, reached by a DC sweep of the supply source from 0 V."""
+    folder = Path(folder)
+    result = folder / f"{name}_sweep.txt"
+    result.unlink(missing_ok=True)
+    deck = folder / f"{name}_sweep.sp"
+    deck.write_text("\n".join([
+        f"{name}, supply sweep from 0 V",
+        *body,
+        f".option itl2={SWEEP_ITERATIONS}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        f"dc {source} 0 {vdd:.6g} {SWEEP_STEP}",
+        f"wrdata {result.name} all",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    simulate(folder, deck)
+    end, values = read_last_point(result)
+    if abs(end - vdd) > SWEEP_STEP / 2:
+        raise runlog.BenchError(f"{result}: the sweep ends at {end} V, not {vdd} V")
+    return values
+
+
+def nodeset_lines(values, skip=()):
+    items = [f"v({node})={value:.9g}" for node, value in values.items() if node not in skip]
+    return [".nodeset " + " ".join(items[index:index + VALUES_A_LINE]) for index in range(0, len(items), VALUES_A_LINE)]
