@@ -9,17 +9,21 @@ from measure import MeasureError  # noqa: E402
 from measure.codestep import codestep_figures, worst_change  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
+# the power-up, whose code bits rise with the supply, is over by then
+SETTLED_S = 40e-6
+
 # the changes the deck makes, in its order
 CHANGES = ("8to0", "0to15", "15to8", "8to15")
 
 try:
     folder = runlog.run_dir()
-    runlog.check_log(folder / "run.log", deck=folder / "run.sp")
+    runlog.check_log(folder / "run.log")
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = read_wrdata(folder / "codestep.txt")
     time_s, vref = record.vector("v(vref)")
-    bits = [record.vector(f"v(c{bit})")[1] for bit in range(4)]
-    figures = codestep_figures(time_s, vref, bits, threshold=vdd / 2)
+    after = time_s >= SETTLED_S
+    bits = [record.vector(f"v(c{bit})")[1][after] for bit in range(4)]
+    figures = codestep_figures(time_s[after], vref[after], bits, threshold=vdd / 2)
     if tuple(figures) != CHANGES:
         raise MeasureError(f"code changes {', '.join(figures)}, expected {', '.join(CHANGES)}")
 

@@ -10,7 +10,7 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 try:
     folder = runlog.run_dir()
-    runlog.check_log(folder / "run.log", deck=folder / "run.sp")
+    runlog.check_log(folder / "run.log")
     record = read_wrdata(folder / "line.txt")
     for code in (0, 8, 15):
         vector = f"v(vref{code})"
