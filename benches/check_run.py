@@ -4,6 +4,6 @@ import runlog
 
 try:
     folder = runlog.run_dir()
-    runlog.check_log(folder / "run.log", deck=folder / "run.sp")
+    runlog.check_log(folder / "run.log")
 except runlog.BenchError as error:
     runlog.fail(error)

@@ -147,10 +147,12 @@ def um(value):
 
 
 def draw_diode(name, x, y):
-    """A dantenna with its lower left corner at (x, y), Metal1 grown 0.05 um around the kit's (M1.c1)."""
+    """A dpantenna with its lower left corner at (x, y), Metal1 grown 0.05 um around the kit's (M1.c1).
+
+    Its cathode is the NWell it sits in, which the PMOS region's ties hold at vdd."""
     params = DEV[name][2]
     w, l = um(params["w"]), um(params["l"])
-    top.insert(db.DCellInstArray(pcell("dantenna", w=params["w"], l=params["l"]).cell_index(), db.DTrans(x, y)))
+    top.insert(db.DCellInstArray(pcell("dpantenna", w=params["w"], l=params["l"]).cell_index(), db.DTrans(x, y)))
     rect("m1", x + 0.09, y + 0.09, x + l - 0.09, y + w - 0.09)
 
 
@@ -173,8 +175,13 @@ class Item:
             d, g, s = nets[:3]
             self.small = l < 0.3  # source and drain led out below and apart, the gate pad clear of the active
             if self.small:
-                self.terms = [(s, -0.15, -0.45, 1, "below"), (d, l + 0.83, -0.45, 1, "below"),
-                              (g, 0.34 + l / 2, w + 0.40, 1, "above")]
+                # under 0.3 um of width the kit draws a dogbone: 0.3 um contact pads, the gate 0.03 um further in
+                self.inset = 0.03 if w < 0.3 else 0.0
+                self.active_top = max(w, 0.3)
+                self.w += 2 * self.inset
+                self.h = self.active_top
+                self.terms = [(s, -0.15, -0.45, 1, "below"), (d, l + 0.83 + 2 * self.inset, -0.45, 1, "below"),
+                              (g, 0.34 + self.inset + l / 2, self.active_top + 0.40, 1, "above")]
             else:
                 yt = min(0.3, w / 2)
                 self.terms = [(s, 0.15, yt, 1, "below"), (d, l + 0.53, yt, 1, "below"),
@@ -195,9 +202,11 @@ class Item:
             fail(f"no drawing for {name}, a {model}")
 
     def with_diode(self, name):
-        """A switch whose gate pad carries the code line's antenna diode right above it, in Metal1."""
+        """A switch whose gate pad carries the code line's antenna diode right above it, in Metal1.
+
+        The diode reaches into the margin of the channel above, which holds nothing below Metal2, so the row keeps
+        the height of its devices."""
         self.diode = name
-        self.h = um(self.params["w"]) + 1.2 + um(DEV[name][2]["w"]) + 0.1
         return self
 
     def strapped(self):
@@ -219,9 +228,13 @@ class Item:
                                          db.DTrans(x, y)))
             gx = x + 0.34 + l / 2  # gate contact above the active
             if self.small:
+                gx += self.inset
+                if self.inset:  # the dogbone's gate ends short of its pads' top
+                    rect("poly", gx - l / 2, y + w, gx + l / 2, y + self.active_top + 0.18)
+                w = self.active_top
                 rect("poly", gx - 0.2, y + w + 0.18, gx + 0.2, y + w + 0.62)
                 square("cont", gx, y + w + 0.40, 0.08)
-                xd = x + l + 0.53
+                xd = x + l + 0.53 + 2 * self.inset
                 rect("m1", x + 0.07, y - 0.645, x + 0.23, y + 0.1)  # each as wide as the via pad it meets
                 rect("m1", x - 0.345, y - 0.645, x + 0.23, y - 0.255)
                 rect("m1", xd - 0.08, y - 0.645, xd + 0.08, y + 0.1)
@@ -430,18 +443,18 @@ diode_nt = [k for k in nt_groups if DEV[nt_groups[k][0]][1][0] == "xtca.nt"]
 place_array("nt", "n", [(k, nt_groups[k]) for k in diode_nt + [k for k in nt_groups if k not in diode_nt]], 4, 1.2,
             spread_first=True)
 
-# the switches: for each code line its NMOS switch with the antenna diode over its gate, at the top of the NMOS
-# region, and its PMOS switch right above at the bottom of the PMOS region, the two gates joined by a Metal3 strap
-# across the boundary, so that both reach the diode below Metal4
-diodes = {DEV[k][1][1]: k for k in DEV if DEV[k][0] == "dantenna"}
+# the switches: for each code line its NMOS switch at the top of the NMOS region, and its PMOS switch right above
+# at the bottom of the PMOS region with the antenna diode over its gate in the NWell, the two gates joined by a
+# Metal3 strap across the boundary, so that both reach the diode below Metal4
+diodes = {DEV[k][1][0]: k for k in DEV if DEV[k][0] == "dpantenna"}
 pairs = []
 for net in CODE:
     on = [k for k in DEV if DEV[k][0].startswith("sg13_lv") and gate(k) == net]
     nmos = [k for k in on if DEV[k][0] == "sg13_lv_nmos"]
     pmos = [k for k in on if DEV[k][0] == "sg13_lv_pmos"]
     if len(nmos) != 1 or len(pmos) != 1 or net not in diodes:
-        fail(f"code line {net}: expected one NMOS and one PMOS switch and a dantenna, found {on}")
-    pairs.append((Item(nmos[0]).with_diode(diodes[net]), Item(pmos[0]).strapped()))
+        fail(f"code line {net}: expected one NMOS and one PMOS switch and a dpantenna, found {on}")
+    pairs.append((Item(nmos[0]), Item(pmos[0]).strapped().with_diode(diodes[net])))
     PLACED.add(diodes[net])
 # the core's cascodes, the follower and the feed's cascode fill the rest of the NMOS switches' row
 nlong = [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)]

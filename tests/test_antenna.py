@@ -1,7 +1,7 @@
 """layout/antenna.py: the kit's antenna deck and its report, on the drawn core and on a copy without its diodes.
 
 The copy is drawn from layout/wt_core.py with tests/faults/antenna_diodes_missing.patch applied, a deliberate
-test bug that leaves the dantenna of every code line out of the drawing.
+test bug that leaves the dpantenna of every code line out of the drawing.
 """
 import os
 import shutil
