@@ -20,7 +20,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # first iteration on, from the nodesets; gmin and source stepping off
 START = "optran 1 0 0 100n 10u 0"
-SWEEP_STEP = 0.005
+SWEEP_STEP = 0.01
 # where the start-up lets go at -10 C the 20 Newton iterations a point of the configuration failed
 SWEEP_ITERATIONS = 200
 VALUES_A_LINE = 12
@@ -63,7 +63,7 @@ def write_init(folder):
 def simulate(folder, deck):
     log = Path(deck).with_suffix(".log")
     with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise runlog.BenchError(f"ngspice exited with {result.returncode}, see {log}")
     runlog.check_log(log)

@@ -7,10 +7,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import oppoint  # noqa: E402
 import runlog  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.loopgain import read_injection  # noqa: E402
-from trim import OSDI, RETRY_OPTIONS, kit_file  # noqa: E402
+from oppoint import OSDI, kit_file  # noqa: E402
 
 TOP = "waver_trim"
 
@@ -26,17 +27,12 @@ POINTS_PER_DECADE = 40
 DUT = """
 vdd vdd 0 {vdd}
 
-* trim register held in reset, code 4
-vrst rst 0 0
-rrst rst rst_n 1k
-vcode0 c0 0 0
-rcode0 c0 code0 1k
-vcode1 c1 0 0
-rcode1 c1 code1 1k
-vcode2 c2 0 {vdd}
-rcode2 c2 code2 1k
+* trim register held in reset, code 8
+xlo lo vdd 0 sg13g2_tielo
+rrst lo rst_n 1k
+rcode lo code 1k
 
-xdut vdd 0 vref rst_n code0 code1 code2 waver_trim
+xdut vdd 0 vref rst_n code code code code waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
 """
 
@@ -158,9 +154,18 @@ def open_loop(lines, subckt, net, source_ac, current_ac):
     return edited, moved
 
 
-def write_run(folder, run, lines, includes, prefix, net, vdd, options):
+def body_of(folder, run, lines, includes, vdd):
     netlist = folder / f"loop_{run}.spice"
     netlist.write_text("\n".join(lines) + "\n")
+    return [
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {netlist}",
+        *[f".include {path}" for path in includes],
+        DUT.format(vdd=vdd),
+    ]
+
+
+def write_run(folder, run, body, nodesets, prefix, net):
 
     driven = f"v({prefix}.{net})"
     opened = f"v({prefix}.{net}_break)"
@@ -184,13 +189,11 @@ def write_run(folder, run, lines, includes, prefix, net, vdd, options):
 
     deck = [
         "waver-trim follower loop, double injection",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {netlist}",
-        *[f".include {path}" for path in includes],
-        f".option {options}" if options else "",
-        DUT.format(vdd=vdd),
+        *body,
+        *nodesets,
         ".control",
         "set num_threads=1",
+        oppoint.START,
         "set wr_vecnames",
         f"save {driven} {opened} {source}",
         f"ac dec {POINTS_PER_DECADE} {FIRST_FREQ} {LAST_FREQ}",
@@ -252,23 +255,18 @@ def main():
 
     for name in ("tv.txt", "ti.txt"):
         (folder / name).unlink(missing_ok=True)
-    for attempt, options in enumerate(RETRY_OPTIONS):
-        try:
-            for run, lines in (("v", opened_v), ("i", opened_i)):
-                deck = write_run(folder, run, lines, includes, prefix, net, vdd, options)
-                simulate(folder, deck)
-            break
-        except runlog.BenchError as error:
-            print(f"options {attempt} failed: {error}", file=sys.stderr)
-            if attempt == len(RETRY_OPTIONS) - 1:
-                raise
+
+    # both runs share the closed loop's operating point, since the sources carry no DC
+    bodies = {run: body_of(folder, run, lines, includes, vdd) for run, lines in (("v", opened_v), ("i", opened_i))}
+    nodesets = oppoint.nodeset_lines(oppoint.settle(folder, "stability", bodies["v"], vdd))
+    for run in ("v", "i"):
+        simulate(folder, write_run(folder, run, bodies[run], nodesets, prefix, net))
 
     figures = read_injection(folder / "tv.txt", folder / "ti.txt")
     print(f"pm_deg = {figures.pm_deg:.2f}")
     print(f"gain_db = {figures.gain_db:.2f}")
     print(f"crossover_hz = {figures.crossover_hz:.4g}")
     print(f"gates_opened = {moved}")
-    print(f"solver_retry = {attempt}")
 
 
 if __name__ == "__main__":
