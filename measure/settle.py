@@ -89,3 +89,27 @@ def startup_figures(t_s, v, run_end_us, band=0.01, vmin=0.4, window_s=50e-6, max
         "peak_v": peak,
         "overshoot_pct": 100.0 * (peak - final) / abs(final) if flag else 100.0,
     }
+
+
+def fall_below_peak_mv(t_s, v, from_v=0.1):
+    """Largest fall of v below its running peak, in mV, once v has passed from_v."""
+    time, volts = _trace(t_s, v)
+    from_v = finite_scalar("from_v", from_v)
+    above = np.flatnonzero(volts > from_v)
+    if above.size == 0:
+        raise MeasureError(f"the trace never passes {from_v} V")
+    rest = volts[above[0]:]
+    return float(np.max(np.maximum.accumulate(rest) - rest)) * 1e3
+
+
+def recovery_figures(t_s, v, t_return_s, band=0.01):
+    """Settling time in us from t_return_s and overshoot in % over the final value, after a supply dip."""
+    time, volts = _trace(t_s, v)
+    t_return_s = finite_scalar("t_return_s", t_return_s)
+    after = time >= t_return_s
+    if np.count_nonzero(after) < 2 or time[0] >= t_return_s:
+        raise MeasureError(f"the record does not span the supply's return at {t_return_s:.4g} s")
+    final = float(volts[-1])
+    settle = settle_us(time[after] - t_return_s, volts[after], band=band)
+    peak = float(volts[after].max())
+    return {"settle_us": settle, "overshoot_pct": 100.0 * max(0.0, peak - final) / abs(final)}
