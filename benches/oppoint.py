@@ -81,7 +81,7 @@ def read_last_point(path):
     values = {}
     for index in range(0, len(names), 2):
         name = names[index + 1]
-        if "#" in name or name.startswith(("i(", "@")):
+        if "#" in name or name.startswith(("i(", "@")) or name == "v-sweep":
             continue
         try:
             values[name] = float(last[index + 1])

@@ -18,7 +18,14 @@ rrst lo rst_n 1k
 rcode lo code 1k
 xdut vdd 0 vref rst_n code code code code waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
+
+* test current into vref for the output resistance, off in the other runs
+iout 0 vref dc 0 ac 0
 """
+
+# output resistance at 1 Hz, where the 3.35 pF on vref is over 40 Gohm
+ROUT_FREQUENCY = 1.0
+NOISE_BANDS = {"noise_lf_uv": (0.1, 10.0), "noise_wide_uv": (10.0, 1e6)}
 
 
 def main():
@@ -36,20 +43,34 @@ def main():
         ".control",
         "set num_threads=1",
         oppoint.START,
-        "save v(vref)",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         "let psrr_db = -db(v(vref))",
         'echo "psrr_db = $&psrr_db"',
+        "alter vdd acmag = 0",
+        "alter iout acmag = 1",
+        f"ac lin 1 {ROUT_FREQUENCY:g} {ROUT_FREQUENCY:g}",
+        "let rout_kohm = mag(v(vref)) / 1e3",
+        'echo "rout_kohm = $&rout_kohm"',
+        "alter iout acmag = 0",
+        "alter vdd acmag = 1",
+        *[line for name, (low, high) in NOISE_BANDS.items() for line in (
+            f"noise v(vref) vdd dec 20 {low:g} {high:g}",
+            "let noise_uv = onoise_total * 1e6",
+            f'echo "{name} = $&noise_uv"',
+        )],
         ".endc",
         ".end",
         "",
     ]))
     oppoint.simulate(folder, deck)
-    figures = [line for line in deck.with_suffix(".log").read_text().splitlines() if line.startswith("psrr_db = ")]
-    if len(figures) != 1:
-        raise runlog.BenchError(f"{deck.with_suffix('.log')}: {len(figures)} psrr_db lines")
-    value = float(figures[0].split("=", 1)[1])
-    print(f"psrr_db = {value:.3f}")
+    names = ["psrr_db", "rout_kohm", *NOISE_BANDS]
+    lines = deck.with_suffix(".log").read_text().splitlines()
+    for name in names:
+        found = [line for line in lines if line.startswith(f"{name} = ")]
+        if len(found) != 1:
+            raise runlog.BenchError(f"{deck.with_suffix('.log')}: {len(found)} lines of {name}")
+        value = float(found[0].split("=", 1)[1])
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
