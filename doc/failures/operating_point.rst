@@ -33,3 +33,18 @@ Start-up transient
 A start-up transient with uic stopped with 'timestep too small' in the npn13G2 during the ramp in one slow mismatch sample (seed 25). The bench now starts from the operating point at 0 V, which is trivial, with a maximum step of 0.1 us.
 
 With the 1.35 pF output capacitor added to wt_out the same stop came back at 5.7 us in another slow sample (seed 12), in ``signoff sim signoff/waver_trim.toml startup --corner slow --samples 40``. A copy of that sample's deck ran through with a maximum step of 0.05 us (13,208 iterations) or with trtol=1 (8,158 iterations), and both gave a settling time of 83.0 to 83.1 us. The bench now sets trtol=1.
+
+Operating point from scratch
+----------------------------
+
+With the trim branch of the second version the operating point from scratch failed at tt, 27 C and at most corners and temperatures (dynamic and true gmin stepping, source stepping and the transient fallback all failed, the last with timestep too small in the npn13G2). The schematic copies of the op deck below were run at tt, slow and fast, -10 to 90 C, each a fresh ngspice process.
+
+Two causes were found.
+
+- The kit's dantenna steps by 22 pA at about 3 UT of reverse bias. Its area diode (darea) has a breakdown current that ngspice applies over the whole reverse branch, and at -3 UT the current jumps from the saturation current (1e-19 A) to ibv·exp(-bv/(nbv·UT)), about 2e-11 A for the 0.78 by 0.78 um diode. A one-diode DC sweep shows 0 A at 0 V and 38 pA at 0.1 V of reverse bias. Every Newton iteration that moves a code line through that point fails, so the DC sweep of the supply from 0 V stopped near 0.08 V, and with darea's breakdown parameters removed from a copy of the model the same sweep ran through. The kit's dpantenna has the same kind of step, but below 1e-23 A. The antenna diodes are now dpantenna (design failure note Antenna diode).
+- Gmin stepping from scratch fails on the core without the first version's trim array, whatever the antenna diode. Gate-only PMOS loads of 8u/10u on pg, as the first version's add chains had 48 of, let it converge at tt, 27 C, tt, -10 C and slow with 48 loads, at two of the three with 24, at one with 12 and at none with 4, so the first version converged on the gate current of its own trim array. Nodesets of vref, of the bias lines and of the trim rails helped at some corners and not at others, and the outcome changed with the order of the nodes in the line. ngspice's transient operating point, chosen explicitly with gmin and source stepping off, converged in op and AC analyses but never inside a DC sweep, and only as the first analysis of a process.
+
+Fix
+---
+
+A DC sweep of the supply from 0 V, where the operating point is trivial, follows the power-up and converges at every corner in about 2 s with 0.005 to 0.01 V steps and 200 Newton iterations a point (20 failed where the start-up lets go at slow, -10 C). The op and line benches are such sweeps, and the op bench reads its figures at the corner's supply. A bench that needs an operating point for another analysis (psrr, stability, and the model's and trim bench's temperature sweeps) first runs the supply sweep and gives the next deck a nodeset of every node at its last point, with the first Newton iteration on and gmin and source stepping off (benches/oppoint.py). That iteration converges at once, and the log check still fails any run that falls back to a transient operating point. The code-change and start-up benches start from 0 V with a supply ramp.
