@@ -188,3 +188,93 @@ The whole circuit as transistors was read once it met every binding row that had
      - serious (CI time)
      - 20 iterations a gmin step, one ngspice process a code, one sweep a code from 90 down to -10 C that holds the 27 C point, and retries for a code that fails (see the design failure note on the operating point at 1.08 V).
      - The CPU time record, CPU time.
+
+Review of the drawn core and the second version
+-----------------------------------------------
+
+The first version was reviewed again once its core was drawn and signed off, and the plan of the second version once more by a reader who had only the requirements, the plan and the first netlists. The cases below are those findings, with what the second version does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - The kit's antenna rules on the drawn core: the 14 switch gates of wt_tca reached their pins through metal alone, with a metal-to-gate ratio up to 846 against 200. signoff runs no antenna rules.
+     - serious (yield)
+     - An antenna diode on every code line beside its switch gates, in the schematic and the layout. It is a dpantenna rather than a dantenna, because the dantenna model stops ngspice's DC sweeps (design failure note Antenna diode).
+     - make antenna (the kit's deck on one thread) in CI, fails on any violation; tests/test_antenna.py flags a copy of the layout script without the diodes. Pending row antenna with a reason that starts with 'tool:'.
+   * - 28
+     - PSRR at 100 kHz fell about 5 dB from schematic to extracted core (35.2 dB at slow), which the plan put down to the 48 add-chain gates on pg.
+     - serious (stretch row)
+     - The trim branch puts no gate on pg. On the schematic the supply rejection fell instead, from 42.2 to 35.9 dB at tt, because the add chains' gate capacitance had tied pg to the supply (design failure note Supply rejection at 100 kHz).
+     - psrr bench on the extracted core at every corner; the pg capacitance from the extracted netlist (make netcap) in the datasheet. The stretch row stays in the pending list.
+   * - 29
+     - Start-up at slow settled in 83.2 us, and VREF climbed to 0.266 V, fell 50 mV and rose again, because the start-up let go and dropped back.
+     - serious (margin, product function)
+     - The trim branch takes every trim gate off pg, and the start-up now settles in 24 to 36 us. The fall after the first release is still there (57 mV at tt, -10 C on the schematic).
+     - Own rows startup_settle (40 us) and startup_fall (5 mV) at every corner, -10 and 90 C; the startup bench prints the time to 0.1 % and the recovery after a brown-out to 0.6 V. startup_fall is in the pending list.
+   * - 30
+     - The model was off by up to 320 mV between 0.28 and 0.8 V, because it assumed every branch in saturation.
+     - serious (model use)
+     - Branch compliance fitted from block simulations.
+     - Own row model_low_supply, the model against the whole circuit from 0.3 to 1.08 V at -10, 27 and 90 C, at most 10 mV.
+   * - 31
+     - An unknown code with rst_n high turned on every add unit in the decoder and the model.
+     - serious (logic)
+     - The decoder's default gives unknown outputs, and the model warns and gives no code's value.
+     - logic bench cases: every code with rst_n high and low, an unknown code with rst_n high, an unknown rst_n.
+   * - 32
+     - The two-temperature pick missed the best code in 2 of 83 samples (1.74 ppm/C lost), and a tester reading error of 0.5 mV took the worst sample to 50.5 ppm/C.
+     - serious (binding TC row at the tester)
+     - The trim bench prints the pick's loss and repeats the pick with seeded reading errors; the datasheet gives the reading accuracy that keeps the limit.
+     - Own row of the pick loss, at most 2 ppm/C in every sample at slow and tt; trim bench figures of the reading errors.
+   * - 33
+     - No document said at which supply the code is picked.
+     - minor
+     - The datasheet's trim procedure gives the supply, and the TC rows name theirs.
+     - trim bench; datasheet.
+   * - 34
+     - The datasheet gave only the 27 C output resistance (141 to 312 kohm over the corners).
+     - minor (datasheet)
+     - The output resistance at every corner and the load rule in the datasheet.
+     - psrr bench prints rout_kohm at every corner.
+   * - 35
+     - The datasheet gave no output noise.
+     - minor (datasheet)
+     - The noise at every corner from .noise in the datasheet.
+     - psrr bench prints noise_lf_uv (0.1 to 10 Hz) and noise_wide_uv (10 Hz to 1 MHz) at every corner.
+   * - 36
+     - MP1 and MP2 sat 24.7 um apart while the script asserted a common centroid on grid indices, and the core was 0.119 mm², mostly routing channels.
+     - minor
+     - Centroids asserted on drawn coordinates; a compact placement (0.0506 mm²).
+     - layout/wt_core.py fails on any centroid assertion; area in the datasheet.
+   * - 37
+     - The plan fed the add rail from an NMOS unit on ng with no cascode, so its drain followed the supply, about 15,000 ppm/V at code 15.
+     - serious (line regulation above code 8)
+     - The feed on ng is cascoded on nc, the PMOS feed on pc, and every add unit on pc.
+     - line bench at codes 0, 8 and 15 at -10, 27 and 90 C, own row line_reg_ends; trim bench prints add and subtract steps apart.
+   * - 38
+     - The curvature correction's plan assumed the wrong coefficients and a target that half a step alone misses.
+     - serious (curvature targets)
+     - The residual after an ideal slope trim is measured first, on the extracted core; the correction itself is not built yet.
+     - trim bench prints residual_ppm for the nominal sample at every corner. The correction is a row of the pending list.
+   * - 39
+     - The plan's trim branch drew 1.48·I1 at tt, over its 0.6 uA budget, and put a feed on pg.
+     - minor (budget)
+     - Both feeds at I1/4, pt fed from ng and nt from pt; no gate of wt_tca on pg.
+     - Own row idd_budget, at most 4.5 uA at tt; pg capacitance from the extracted netlist.
+   * - 40
+     - An nt diode at MN1's current density has 2.6 UT at fast, 90 C, and carries 8 % less than its copies.
+     - minor
+     - The nt units are 0.5u/10u, twenty times MN1's current density, and the pt units 2u/10u.
+     - Own rows trim_diode_margin (5 UT) and trim_feed_margin (4 UT), every corner at -10 and 90 C.
+   * - 41
+     - A change from code 0 to 15 moves fifteen switch pairs at once, about 1.8 mV of the 2 mV kick by count alone.
+     - minor (budget)
+     - Switches and dumps at the smallest width, 0.15u/0.13u: 1.09 mV at tt on the schematic against 2.07 mV at 0.3u.
+     - codestep bench, changes 8 to 0, 0 to 15, 15 to 8 and 8 to 15 with rst_n high; own rows code_kick and code_settle.
