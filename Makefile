@@ -16,7 +16,7 @@ typical: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^$$bench tt" || exit 1; \
 	done
 
-test: unit core-signoff signoff
+test: unit antenna netcap core-signoff signoff
 
 unit: build/wt_decoder.sp $(CORE_GDS) $(CORE_EXTRACTED)
 	python3 -m pytest -q tests
