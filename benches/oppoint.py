@@ -20,7 +20,8 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # first iteration on, from the nodesets; gmin and source stepping off
 START = "optran 1 0 0 100n 10u 0"
-SWEEP_STEP = 0.01
+# a finer step is tried where a coarser one fails, which happened where the start-up lets go at slow, -10 C
+SWEEP_STEPS = (0.01, 0.005, 0.0025)
 # where the start-up lets go at -10 C the 20 Newton iterations a point of the configuration failed
 SWEEP_ITERATIONS = 200
 VALUES_A_LINE = 12
@@ -92,30 +93,37 @@ def read_last_point(path):
     return sweep, values
 
 
-def settle(folder, name, body, vdd, source="vdd"):
-    """Node voltages at vdd, reached by a DC sweep of the supply source from 0 V."""
+def settle(folder, name, body, vdd, source="vdd", temp=None):
+    """Node voltages at vdd, reached by a DC sweep of the supply source from 0 V, at temp if given."""
     folder = Path(folder)
     result = folder / f"{name}_sweep.txt"
-    result.unlink(missing_ok=True)
-    deck = folder / f"{name}_sweep.sp"
-    deck.write_text("\n".join([
-        f"{name}, supply sweep from 0 V",
-        *body,
-        f".option itl2={SWEEP_ITERATIONS}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        f"dc {source} 0 {vdd:.6g} {SWEEP_STEP}",
-        f"wrdata {result.name} all",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    simulate(folder, deck)
-    end, values = read_last_point(result)
-    if abs(end - vdd) > SWEEP_STEP / 2:
-        raise runlog.BenchError(f"{result}: the sweep ends at {end} V, not {vdd} V")
-    return values
+    for attempt, step in enumerate(SWEEP_STEPS):
+        result.unlink(missing_ok=True)
+        deck = folder / f"{name}_sweep{attempt}.sp"
+        deck.write_text("\n".join([
+            f"{name}, supply sweep from 0 V",
+            *body,
+            f".option itl2={SWEEP_ITERATIONS}",
+            ".control",
+            "set num_threads=1",
+            "set wr_vecnames",
+            f"option temp={temp:g}" if temp is not None else "",
+            f"dc {source} 0 {vdd:.6g} {step}",
+            f"wrdata {result.name} all",
+            ".endc",
+            ".end",
+            "",
+        ]))
+        try:
+            simulate(folder, deck)
+        except runlog.BenchError:
+            if attempt == len(SWEEP_STEPS) - 1:
+                raise
+            continue
+        end, values = read_last_point(result)
+        if abs(end - vdd) > step / 2:
+            raise runlog.BenchError(f"{result}: the sweep ends at {end} V, not {vdd} V")
+        return values
 
 
 def nodeset_lines(values, skip=()):

@@ -1,6 +1,6 @@
 # waver-trim
 
-waver-trim is a 0.55 V current-summation bandgap reference for IHP SG13G2 with no amplifier, for the ADC and regulator references of a battery-powered chip on a 1.2 V supply. A weak-inversion PTAT current I1 is mirrored into a diode-connected npn13G2, which gives the CTAT voltage VE, and into the output node. Two rhigh resistors sum the PTAT current with the current that VE drives through R2, so VREF = R1/(R1+R2)·(VE + I4·R2). A 3-bit code adds or removes k − 4 equal PTAT steps at the output to trim the temperature coefficient.
+waver-trim is a 0.55 V current-summation bandgap reference for IHP SG13G2 with no amplifier, for the ADC and regulator references of a battery-powered chip on a 1.2 V supply. A weak-inversion PTAT current I1 is mirrored into a diode-connected npn13G2, which gives the CTAT voltage VE, and into the output node. Two rhigh resistors sum the PTAT current with the current that VE drives through R2, so VREF = R1/(R1+R2)·(VE + I4·R2). A 4-bit code adds or removes k − 8 equal PTAT steps of about I1/64 at the output to trim the temperature coefficient. The steps come from a trim branch of their own, fed from ng, so no trim gate sits on the PMOS mirror's gate line pg.
 
 ```
                               vdd
@@ -9,9 +9,9 @@ waver-trim is a 0.55 V current-summation bandgap reference for IHP SG13G2 with n
     wt_startup --> wt_ptat <--> wt_bias     |           |
       pg, ng        | pg pc ng nc nc2       |           |
                     +-------> wt_ctat --ve--> wt_out ---+---> vref
-                    +-----------------------> wt_tca ---+
-                                                ^ add_n[2:0], sub[3:0]
-    rst_n, code[2:0] -------> wt_decoder -------+
+                    +--> wt_tca (trim branch nt, pt) ---+
+                                                ^ add_n[6:0], sub[7:0]
+    rst_n, code[3:0] -------> wt_decoder -------+
                               vss
 ```
 
@@ -21,9 +21,9 @@ The core, wt_core, contains wt_ptat, wt_bias, wt_ctat, wt_out and wt_tca. The to
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | also the substrate |
-| vref | output | 0.55 V, about 230 kohm, for a high-impedance load up to 2 pF |
-| rst_n | input | active low, forces code 4 while the chip's trim register is not valid |
-| code[2:0] | input | trim code k, held static by the chip's trim register |
+| vref | output | 0.55 V, about 220 kohm at tt (see the datasheet for every corner), for a gate or buffer input up to 2 pF and at most 1 nA |
+| rst_n | input | active low, forces code 8, the untrimmed state, while the chip's trim register is not valid |
+| code[3:0] | input | trim code k, 0 to 15, held static by the chip's trim register |
 
 ## Results
 
