@@ -11,13 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import oppoint  # noqa: E402
 import runlog  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.modelfit import (  # noqa: E402
     fit_npn_law,
-    fit_share_shift,
     fit_supply,
     fit_temperature,
+    share_surface,
     share_table,
     worst_difference,
     write_parameters,
@@ -52,23 +53,29 @@ VREF_LOAD = 0.55
 # 10 to 50 % of it over the corners and the codes
 NPN_WINDOW = (0.4, 1.0)
 
-# compliance tables, as the model reads them, at 27 C with a shift of each table's axis per kelvin
-# from the same sweeps at -10 and 90 C
+# compliance tables, as the model reads them, at -10, 27 and 90 C
+TABLE_TEMPS = (("cold", T_COLD), ("nom", 27.0), ("hot", T_HOT))
 SHARE_STEP = 0.02
 SHARE_POINTS = 67
 SHARE_GRID = SHARE_STEP * np.arange(SHARE_POINTS)
-COMPLIANCE_TEMP = 27.0
+SUPPLY_GRID = 0.04 * np.arange(34)
+HEADROOMS = tuple(round(0.02 * k, 2) for k in range(26))
+HEADROOM_STEP = 0.01
 COMPLIANCE_STEP = 0.02
 # the copy with the npn13G2 stops above the supply at which the npn's zero current stalls the solver
 COMPLIANCE_BOTTOM = 0.1
 # vref between these is taken as saturated for the subtract units
 SUB_SATURATED = (0.5, 0.6)
+# ve of the ctat copies is held within this range, so that the npn13G2 carries at most milliamps;
+# the points outside take the share of the nearest point of their supply
+VE_RANGE = (0.0, 0.85)
+# a supply row with less I1 than this share of the saturated I1 takes the share of the nearest row above
+LIVE_SHARE = 1e-3
 
-# a tie carries the leakage of its gate line (17 nA at fast, 90 C); a decoder output at the other
-# level would drive tens of microamps into it
-TIE_LIMIT = 1e-6
-
+# the whole circuit, from a supply sweep at 90 C, then from its last point down to -10 C
+CIRCUIT_STEP = 0.005
 I1_PROBE = "@n.xptat_{copy}.xmp2.nsg13_lv_pmos[ids]"
+HEADROOM_I1 = "@n.xptat.xmp2.nsg13_lv_pmos[ids]"
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 # gmin stepping never converged on these decks and cost a third of the time before source stepping
 # did, so the first option set skips it
@@ -144,26 +151,30 @@ xctat vdd 0 vdd vdd ve wt_ctat
 iforce 0 ve {first}
 """
 
-# compliance of each branch at 27 C, every copy on the one swept source:
-# core, the ptat block with its ctat branch on the swept supply;
-# out, add and sub, the output mirror and the trim units at the top supply into the swept node
+# compliance of the trim units: at the top supply into the swept node
 COMPLIANCE = """
 vsweep sweep 0 {top}
 vtop top 0 {top}
-vcore sweep vdd_core 0
-xptat_core vdd_core 0 pg_core pc_core ng_core nc_core nc2_core wt_ptat
-xbias_core vdd_core 0 pg_core ng_core pc_core nc_core nc2_core wt_bias
-xstartup_core vdd_core 0 pg_core ng_core wt_startup
-vctat_core vdd_core vdd_ctat_core 0
-xctat_core vdd_ctat_core 0 pg_core pc_core ve_core wt_ctat
-.nodeset v(ve_core)=0.6
-xptat_out top 0 pg_out pc_out ng_out nc_out nc2_out wt_ptat
-xbias_out top 0 pg_out ng_out pc_out nc_out nc2_out wt_bias
-xstartup_out top 0 pg_out ng_out wt_startup
-vout_out top vdd_out_out 0
-xout_out vdd_out_out 0 pg_out pc_out node_out node_out wt_out
-vnode_out node_out sweep 0
 {trim_copies}
+"""
+
+# the ptat core on a supply swept from 0 V, and copies of the output and ctat mirrors at each
+# headroom: the output's node and ve held that far below the supply
+HEADROOM_CORE = """
+.temp {temp}
+vsweep vdd 0 0
+xptat vdd 0 pg pc ng nc nc2 wt_ptat
+xbias vdd 0 pg ng pc nc nc2 wt_bias
+xstartup vdd 0 pg ng wt_startup
+"""
+
+HEADROOM_COPY = """
+vout{index} vdd vdd_out{index} 0
+xout{index} vdd_out{index} 0 pg pc node{index} node{index} wt_out
+vhead{index} vdd node{index} {headroom}
+vctat{index} vdd vdd_ctat{index} 0
+xctat{index} vdd_ctat{index} 0 pg pc ve{index} wt_ctat
+bve{index} ve{index} 0 v=max({low}, min(v(vdd) - {headroom}, {high}))
 """
 
 TRIM_COPY = """
@@ -174,20 +185,14 @@ xtca_{copy} top 0 pc_{copy} ng_{copy} nc_{copy} node_{copy} {gates} wt_tca
 vnode_{copy} node_{copy} sweep 0
 """
 
-# the whole circuit. Each switch gate line is tied to its decoder's level by a 0 V source in
-# parallel with the decoder, because source stepping fails with the decoder alone driving them and
-# the operating point then falls back to a transient one. The ties carry only the lines' leakage,
-# which the bench checks.
-CIRCUIT = """
-vdd vdd 0 {vdd}
-xdut vdd 0 vref {rst_n} {code_bits} waver_trim
-{ties}
-* without a start on vref the first Newton steps drive the rhigh chains past their vmax; with vref
-* alone started, source stepping still failed on the core, so its bias nodes are started too
-.nodeset v(vref)=0.55 v(xdut.pg)={pg} v(xdut.ng)=0.12 v(xdut.xcore.pc)={pc} v(xdut.xcore.nc)=0.47
-.nodeset v(xdut.xcore.ve)=0.66 v(xdut.xcore.xtca.pt)={pt} v(xdut.xcore.xtca.nt)=0.22
+# the whole circuit at 1.32 V (hi) and 1.08 V (lo), code bits from tie cells through 1 kohm
+CIRCUIT_COPY = """
+xhi_{copy} hi_{copy} vdd_{copy} 0 sg13g2_tiehi
+xlo_{copy} lo_{copy} vdd_{copy} 0 sg13g2_tielo
+rrst_{copy} hi_{copy} rst_n_{copy} 1k
+{code_resistors}
+xdut_{copy} vdd_{copy} 0 vref_{copy} rst_n_{copy} {code_nets} waver_trim
 """
-
 
 def kit_file(*parts):
     pdk_root = os.environ.get("PDK_ROOT")
@@ -304,17 +309,27 @@ def block_decks(header):
     trim_copies = [TRIM_COPY.format(copy=copy, gates=" ".join(gate_levels(*units, high="top")))
                    for copy, units in (("add", (ADD_UNITS, 0)), ("sub", (0, SUB_UNITS)))]
     compliance = [sweep_deck(
-        header, f"compliance{temp:g}", COMPLIANCE.format(top=VDD_MAX, trim_copies="\n".join(trim_copies)),
+        header, f"compliance_{name}", COMPLIANCE.format(top=VDD_MAX, trim_copies="\n".join(trim_copies)),
         f"option temp={temp:g}\ndc vsweep {VDD_MAX} {COMPLIANCE_BOTTOM} {-COMPLIANCE_STEP}",
-        (I1_PROBE.format(copy="core"), "i(vctat_core)", "v(ve_core)", I1_PROBE.format(copy="out"),
-         "i(vout_out)", "i(vnode_add)", "i(vnode_sub)"),
-    ) for temp in TEMPERATURES]
-    return [blocks, npn, *compliance]
+        ("i(vnode_add)", "i(vnode_sub)"),
+    ) for name, temp in TABLE_TEMPS]
+    headroom = []
+    for name, temp in TABLE_TEMPS:
+        body = [HEADROOM_CORE.format(temp=f"{temp:g}")]
+        vectors = [HEADROOM_I1]
+        for index, volts in enumerate(HEADROOMS):
+            body.append(HEADROOM_COPY.format(index=index, headroom=volts, low=VE_RANGE[0], high=VE_RANGE[1]))
+            vectors += [f"i(vout{index})", f"i(vctat{index})"]
+        headroom.append(sweep_deck(header, f"headroom_{name}", "\n".join(body),
+                                   f"dc vsweep 0 {VDD_MAX} {HEADROOM_STEP}", vectors))
+    return [blocks, npn, *compliance, *headroom]
 
 
 def block_parameters(results):
     """The model's parameters from the block sweeps."""
-    blocks, npn, *compliance = results
+    blocks, npn = results[:2]
+    compliance = results[2:2 + len(TABLE_TEMPS)]
+    headroom = results[2 + len(TABLE_TEMPS):]
     params = {}
 
     # mirrors, resistors and steps over temperature and supply
@@ -375,111 +390,144 @@ def block_parameters(results):
     params.update(law)
 
     params.update(vdd_max=VDD_MAX, temp_min=T_COLD, temp_max=T_HOT)
-    tables = {temp: compliance_shares(data) for temp, data in zip(TEMPERATURES, compliance)}
-    for name, table in tables[COMPLIANCE_TEMP].items():
-        params.update({f"{name}_share_{index}": float(value) for index, value in enumerate(table)})
-        others = [temp for temp in TEMPERATURES if temp != COMPLIANCE_TEMP]
-        params[f"{name}_shift"] = fit_share_shift(
-            SHARE_GRID, table, np.array(others) - COMPLIANCE_TEMP, [tables[temp][name] for temp in others])
+    for (name, _), trim, mirrors in zip(TABLE_TEMPS, compliance, headroom):
+        tables = compliance_shares(trim)
+        tables.update(headroom_shares(mirrors))
+        for branch in ("core", "add", "sub"):
+            params.update({f"{branch}_{name}_{point}": float(value) for point, value in enumerate(tables[branch])})
+        for branch in ("out", "ctat"):
+            params.update({f"{branch}_{name}_{row}_{column}": float(value)
+                           for row, values in enumerate(tables[branch]) for column, value in enumerate(values)})
     return params, residual
 
 
 def compliance_shares(data):
-    """Share tables of the ptat core, the two mirrors and the trim units, from one compliance sweep."""
+    """Share tables of the add and subtract units, from one compliance sweep."""
     sweep = data.scale
     expected = sweep_points(VDD_MAX, COMPLIANCE_BOTTOM, -COMPLIANCE_STEP)
     if sweep.size != expected.size or not np.allclose(sweep, expected, atol=1e-9):
         raise runlog.BenchError("compliance: the supply sweep is not the expected one")
-
-    def column(name):
-        return data.vector(name.lower())[1]
-
-    saturated = (BLOCK_SUPPLIES[0], BLOCK_SUPPLIES[-1])
-    i1_core = column(I1_PROBE.format(copy="core"))
-    ctat_headroom = sweep - column("v(ve_core)")
-    working = sweep >= saturated[0] - 1e-9
     headroom = VDD_MAX - sweep
     top_headroom = (BLOCK_SUPPLIES[0] - VREF_LOAD, BLOCK_SUPPLIES[-1] - VREF_LOAD)
-    i1_out = column(I1_PROBE.format(copy="out"))
-    tables = {
-        "core": share_table(sweep, i1_core, SHARE_GRID, saturated),
-        "ctat": share_table(ctat_headroom, column("i(vctat_core)") / i1_core, SHARE_GRID,
-                            (ctat_headroom[working].min(), ctat_headroom[working].max())),
-        "out": share_table(headroom, column("i(vout_out)") / i1_out, SHARE_GRID, top_headroom),
+    return {
         # the add units drive into the swept node through its ammeter, the subtract units draw from it
-        "add": share_table(headroom, column("i(vnode_add)"), SHARE_GRID, top_headroom),
-        "sub": share_table(sweep, -column("i(vnode_sub)"), SHARE_GRID, SUB_SATURATED),
+        "add": share_table(headroom, data.vector("i(vnode_add)")[1], SHARE_GRID, top_headroom),
+        "sub": share_table(sweep, -data.vector("i(vnode_sub)")[1], SHARE_GRID, SUB_SATURATED),
     }
-    return tables
 
 
-def circuit_deck(header, netlist, name, code, analyses):
-    adds_on, subs_on = code_units(code)
-    levels = gate_levels(adds_on, subs_on)
-    nets = [f"add_n{j}" for j in range(ADD_UNITS)] + [f"sub{j}" for j in range(SUB_UNITS)]
-    ties = [f"vtie_{net} {level} xdut.{net} 0" if level == "vdd" else f"vtie_{net} xdut.{net} 0 0"
-            for net, level in zip(nets, levels)]
-    vdd = VDD_MAX
-    body = CIRCUIT.format(
-        vdd=vdd, rst_n="vdd", code_bits=" ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4)),
-        ties="\n".join(ties), pg=f"{vdd - 0.45:.3f}", pc=f"{vdd - 0.68:.3f}", pt=f"{vdd - 0.36:.3f}",
-    )
-    currents = " ".join(f"i(vtie_{net})" for net in nets)
-    control = [f"save v(vref) {currents}"]
-    results = []
-    for index, (settings, analysis) in enumerate(analyses):
-        control += [*settings, analysis, f"wrdata {name}_{index}.txt v(vref) {currents}"]
-        results.append(f"{name}_{index}.txt")
-    return name, circuit_includes(header, netlist) + [body], control, results
+def headroom_shares(data):
+    """Share table of the ptat core against the supply, and of the two mirrors against supply and headroom."""
+    sweep = data.scale
+    expected = sweep_points(0.0, VDD_MAX, HEADROOM_STEP)
+    if sweep.size != expected.size or not np.allclose(sweep, expected, atol=1e-9):
+        raise runlog.BenchError("headroom: the supply sweep is not the expected one")
+    i1 = data.vector(HEADROOM_I1.lower())[1]
+    saturated = (BLOCK_SUPPLIES[0], BLOCK_SUPPLIES[-1])
+    core = share_table(sweep, i1, SHARE_GRID, saturated)
+    live = i1 > LIVE_SHARE * np.max(i1)
+    ratio = {}
+    for branch in ("out", "ctat"):
+        # the mirrors' currents leave the supply through their ammeters
+        currents = np.column_stack([data.vector(f"i(v{branch}{index})")[1] for index in range(len(HEADROOMS))])
+        ratio[branch] = np.divide(currents, i1[:, None], out=np.zeros_like(currents), where=live[:, None])
+    ve = sweep[:, None] - np.asarray(HEADROOMS)[None, :]
+    held = (ve >= VE_RANGE[0] - 1e-9) & (ve <= VE_RANGE[1] + 1e-9)
+    return {
+        "core": core,
+        "out": share_surface(sweep, ratio["out"], saturated, SUPPLY_GRID, live=live),
+        "ctat": share_surface(sweep, ratio["ctat"], saturated, SUPPLY_GRID, valid=held, live=live),
+    }
 
 
-def circuit_decks(header, netlist):
-    decks = []
-    temps = f"temp {T_HOT} {T_COLD} -1"
-    high = SUPPLIES[1:]
-    for code in CODES:
-        zero = [(["alter vdd = 0", f"option temp={temp:g}"], "op") for temp in TEMPERATURES]
-        decks.append(circuit_deck(header, netlist, f"code{code}", code, [
-            ([], f"dc {temps} vdd {high[-1]} {high[0]} {high[0] - high[-1]:.6g}"), *zero]))
-    for temp in TEMPERATURES:
-        decks.append(circuit_deck(header, netlist, f"low{temp:g}", UNTRIMMED, [
-            ([f"option temp={temp:g}"], f"dc vdd {VDD_MAX} {LOW_SUPPLIES[0]} {-COMPLIANCE_STEP}")]))
-    return decks
+def circuit_body(header, netlist, code, temp, vdd, copies=("hi", "lo")):
+    lines = circuit_includes(header, netlist) + [f".temp {temp:g}", f"vdd vdd_hi 0 {vdd}"]
+    if "lo" in copies:
+        lines.append(f"elo vdd_lo 0 vdd_hi 0 {SUPPLIES[1] / SUPPLIES[2]:.9g}")
+    for copy in copies:
+        levels = ["hi" if (code >> bit) & 1 else "lo" for bit in range(4)]
+        lines.append(CIRCUIT_COPY.format(
+            copy=copy,
+            code_resistors="\n".join(f"rcode{bit}_{copy} {level}_{copy} code{bit}_{copy} 1k"
+                                      for bit, level in enumerate(levels)),
+            code_nets=" ".join(f"code{bit}_{copy}" for bit in range(4)),
+        ))
+    return lines
 
 
-def tie_current(data):
-    return max(float(np.max(np.abs(data.vector(name)[1]))) for name in data.names if name.startswith("i(vtie_"))
+def circuit_run(folder, name, lines, control):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"waver-trim model bench, {name}", *lines, ".control", "set num_threads=1",
+                               "set wr_vecnames", *control, ".endc", ".end", ""]))
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    oppoint.simulate(folder, deck)
+    return read_wrdata(folder / f"{name}.txt")
+
+
+def code_sweeps(folder, header, netlist, code):
+    """Both copies from 0 V up at 90 C, then from the last point down to -10 C at 1.32 and 1.08 V."""
+    sweep = circuit_run(folder, f"code{code}_sweep", [
+        *circuit_body(header, netlist, code, T_HOT, 0.0), f".option itl2={oppoint.SWEEP_ITERATIONS}",
+    ], [f"dc vdd 0 {VDD_MAX} {CIRCUIT_STEP}", f"wrdata code{code}_sweep.txt all"])
+    end, values = oppoint.read_last_point(folder / f"code{code}_sweep.txt")
+    if abs(end - VDD_MAX) > CIRCUIT_STEP / 2:
+        raise runlog.BenchError(f"code {code}: the supply sweep ends at {end} V")
+    temps = circuit_run(folder, f"code{code}_temps", [
+        *circuit_body(header, netlist, code, T_HOT, VDD_MAX), *oppoint.nodeset_lines(values),
+    ], [oppoint.START, "save v(vref_hi) v(vref_lo)", f"dc temp {T_HOT:g} {T_COLD:g} -1",
+        f"wrdata code{code}_temps.txt v(vref_hi) v(vref_lo)"])
+    return sweep, temps
+
+
+def low_sweep(folder, header, netlist, temp):
+    return circuit_run(folder, f"low{temp:g}", [
+        *circuit_body(header, netlist, UNTRIMMED, temp, 0.0, copies=("hi",)),
+        f".option itl2={oppoint.SWEEP_ITERATIONS}",
+    ], ["save v(vref_hi)", f"dc vdd 0 {SUPPLIES[1]} {CIRCUIT_STEP}", f"wrdata low{temp:g}.txt v(vref_hi)"])
+
+
+def circuit_tasks(folder, header, netlist):
+    tasks = [(f"code{code}", lambda code=code: code_sweeps(folder, header, netlist, code)) for code in CODES]
+    tasks += [(f"low{temp:g}", lambda temp=temp: (low_sweep(folder, header, netlist, temp),))
+              for temp in TEMPERATURES if temp != T_HOT]
+    return tasks
+
+
+def at_supply(scale, values, vdd, name):
+    index = int(np.argmin(np.abs(scale - vdd)))
+    if abs(scale[index] - vdd) > 1e-6:
+        raise runlog.BenchError(f"{name}: no point at {vdd} V")
+    return values[index]
 
 
 def circuit_points(results):
-    """{(code, temp, vdd): vref} of the whole circuit at the compared and at the low supplies, and the
-    largest tie current."""
+    """{(code, temp, vdd): vref} of the whole circuit at the compared and at the low supplies."""
     points = {}
     low_points = {}
-    ties = 0.0
     temps = sweep_points(T_HOT, T_COLD, -1.0)
     for code in CODES:
-        loaded, *zero = results[f"code{code}"]
-        high = nested(loaded, temps, 2, f"code {code}")["v(vref)"]
-        ties = max(ties, tie_current(loaded), *(tie_current(data) for data in zero))
-        for temp, data in zip(TEMPERATURES, zero):
+        sweep, loaded = results[f"code{code}"]
+        if loaded.scale.size != temps.size or not np.allclose(loaded.scale, temps, atol=1e-9):
+            raise runlog.BenchError(f"code {code}: the temperature sweep is not the expected one")
+        for temp in TEMPERATURES:
             index = int(np.argmin(np.abs(temps - temp)))
-            points[(code, temp, 1.32)] = high[0, index]
-            points[(code, temp, 1.08)] = high[1, index]
-            vref_zero = data.vector("v(vref)")[1]
-            if vref_zero.size != 1:
-                raise runlog.BenchError(f"code {code}, 0 V, {temp:g} C: {vref_zero.size} values of vref")
-            points[(code, temp, 0.0)] = vref_zero[0]
+            points[(code, temp, SUPPLIES[2])] = loaded.vector("v(vref_hi)")[1][index]
+            points[(code, temp, SUPPLIES[1])] = loaded.vector("v(vref_lo)")[1][index]
+        # wrdata all names the nodes without v()
+        scale, vref = sweep.vector("vref_hi")
+        points[(code, T_HOT, 0.0)] = at_supply(scale, vref, 0.0, f"code {code} at {T_HOT:g} C")
+        if code == UNTRIMMED:
+            for vdd in LOW_SUPPLIES:
+                low_points[(code, T_HOT, vdd)] = at_supply(scale, vref, vdd, f"code {code} at {T_HOT:g} C")
     for temp in TEMPERATURES:
+        if temp == T_HOT:
+            continue
         (low,) = results[f"low{temp:g}"]
-        scale, vref = low.vector("v(vref)")
-        ties = max(ties, tie_current(low))
+        scale, vref = low.vector("v(vref_hi)")
+        points[(UNTRIMMED, temp, 0.0)] = at_supply(scale, vref, 0.0, f"low supply sweep at {temp:g} C")
         for vdd in LOW_SUPPLIES:
-            index = int(np.argmin(np.abs(scale - vdd)))
-            if abs(scale[index] - vdd) > 1e-6:
-                raise runlog.BenchError(f"low supply sweep at {temp:g} C: no point at {vdd} V")
-            low_points[(UNTRIMMED, temp, vdd)] = vref[index]
-    return points, low_points, ties
+            low_points[(UNTRIMMED, temp, vdd)] = at_supply(scale, vref, vdd, f"low supply sweep at {temp:g} C")
+    return points, low_points
 
 
 def model_points(folder, parameter_file):
@@ -516,13 +564,17 @@ def model_points(folder, parameter_file):
     return points
 
 
-def run_all(folder, decks):
-    def one(deck):
-        name, lines, control, results = deck
-        return name, run_deck(folder, name, lines, control, results)
+def block_tasks(folder, decks):
+    return [(deck[0], lambda deck=deck: run_deck(folder, *deck)) for deck in decks]
+
+
+def run_all(tasks):
+    def one(task):
+        name, work = task
+        return name, work()
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return dict(pool.map(one, decks))
+        return dict(pool.map(one, tasks))
 
 
 def main():
@@ -534,17 +586,15 @@ def main():
     write_init(folder)
 
     blocks = block_decks(header)
-    results = run_all(folder, blocks + circuit_decks(header, netlist))
+    results = run_all(block_tasks(folder, blocks) + circuit_tasks(folder, header, netlist))
     params, npn_residual = block_parameters([results[name][0] for name, *_ in blocks])
     parameter_file = folder / "model_params.txt"
     write_parameters(parameter_file, params)
     model = model_points(folder, parameter_file)
-    circuit, circuit_low, ties = circuit_points(results)
-    if ties > TIE_LIMIT:
-        raise runlog.BenchError(f"a gate tie carries {ties * 1e9:.3g} nA, so the decoder drives another level")
+    circuit, circuit_low = circuit_points(results)
 
-    compared = sorted((code, temp, vdd) for code in CODES for temp in TEMPERATURES for vdd in SUPPLIES)
-    low = sorted((UNTRIMMED, temp, vdd) for temp in TEMPERATURES for vdd in LOW_SUPPLIES)
+    compared = sorted(circuit)
+    low = sorted(circuit_low)
     for keys in (compared, low):
         missing = [key for key in keys if key not in model]
         if missing:
@@ -563,7 +613,6 @@ def main():
     print(f"worst_low_temp_c = {low[low_index][1]:g}")
     print(f"worst_low_vdd = {low[low_index][2]:g}")
     print(f"npn_fit_mv = {npn_residual * 1e3:.3f}")
-    print(f"tie_na = {ties * 1e9:.3f}")
 
 
 if __name__ == "__main__":

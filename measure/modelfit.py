@@ -127,32 +127,54 @@ def share_table(x, current, grid, saturated):
     return np.maximum.accumulate(np.interp(points, position, share))
 
 
-def fit_share_shift(grid, table, deltas, tables, bound=0.005):
-    """Shift k in V/K of the table's axis that best gives tables[i] at deltas[i] kelvin from its own.
+def share_surface(supply, ratio, saturated, supply_grid, valid=None, live=None):
+    """Share of a mirror's saturated ratio at each swept supply and each headroom of its copies.
 
-    The model reads a branch's share at x + k·(T - 27 C). Least squares over the grid, k within
-    ±bound.
+    ratio[i, j] is the mirror's current over I1 at supply[i] and the j-th headroom. The saturated ratio
+    is a straight line in supply through the last headroom's column within saturated (low, high). A point
+    that valid marks False (its node could not be held at that headroom) takes the value of the nearest
+    valid point of its row, and a row that live marks False (too little current to divide) that of the
+    nearest live row. The shares are clipped to 0..1, made non-decreasing along the headroom, and read
+    at the supplies of supply_grid. Returns an array [supply_grid, headroom].
     """
-    points = finite_vector("grid", grid, minimum=2)
-    reference = finite_vector("table", table, minimum=2)
-    same_length(grid=points, table=reference)
-    steps = finite_vector("deltas", deltas)
-    if len(tables) != steps.size:
-        raise MeasureError(f"{len(tables)} tables for {steps.size} temperature steps")
-    if np.any(steps == 0):
-        raise MeasureError("a temperature step is zero")
-    others = [finite_vector("tables", values, minimum=2) for values in tables]
-    for values in others:
-        same_length(grid=points, tables=values)
+    position = finite_vector("supply", supply, minimum=4)
+    grid = finite_vector("supply_grid", supply_grid, minimum=2)
+    values = np.asarray(ratio, dtype=float)
+    if values.ndim != 2 or values.shape[0] != position.size or values.shape[1] < 2:
+        raise MeasureError(f"ratio has shape {values.shape}, expected ({position.size}, at least 2)")
+    if np.any(np.diff(position) <= 0):
+        raise MeasureError("supply must be strictly increasing")
+    if np.any(np.diff(grid) <= 0):
+        raise MeasureError("supply_grid must be strictly increasing")
+    valid = np.ones(values.shape, bool) if valid is None else np.asarray(valid, dtype=bool)
+    live = np.ones(position.size, bool) if live is None else np.asarray(live, dtype=bool)
+    if valid.shape != values.shape or live.shape != position.shape:
+        raise MeasureError("valid or live does not match the sweep")
+    if not np.all(np.isfinite(values[live][valid[live]])):
+        raise MeasureError("ratio is not finite at a valid point")
+    low, high = (finite_scalar("saturated", value) for value in saturated)
+    inside = live & (position >= low) & (position <= high) & valid[:, -1]
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {low} and {high}")
+    if not np.any(live):
+        raise MeasureError("no live row")
 
-    def misfit(shift):
-        return sum(float(np.sum((np.interp(points + shift * delta, points, reference) - values) ** 2))
-                   for delta, values in zip(steps, others))
-
-    best = minimize_scalar(misfit, bounds=(-bound, bound), method="bounded", options={"xatol": 1e-7})
-    if not best.success:
-        raise MeasureError(f"the shift fit did not converge: {best.message}")
-    return float(best.x)
+    slope, intercept = np.polyfit(position[inside], values[inside, -1], 1)
+    line = intercept + slope * position
+    if np.any(line[live] <= 0):
+        raise MeasureError("the saturated line crosses zero within the sweep")
+    share = np.zeros(values.shape)
+    columns = np.arange(values.shape[1])
+    for row in np.flatnonzero(live):
+        kept = valid[row]
+        if not np.any(kept):
+            raise MeasureError(f"no valid point at {position[row]:g} V")
+        share[row] = np.interp(columns, columns[kept], values[row, kept] / line[row])
+    rows = np.flatnonzero(live)
+    for row in np.flatnonzero(~live):
+        share[row] = share[rows[np.argmin(np.abs(rows - row))]]
+    share = np.maximum.accumulate(np.clip(share, 0.0, 1.0), axis=1)
+    return np.column_stack([np.interp(grid, position, share[:, column]) for column in columns])
 
 
 def worst_difference(model, reference):

@@ -20,7 +20,7 @@ from measure.boxtc import box_tc_ppm  # noqa: E402
 from measure.modelfit import read_parameters, worst_difference, write_parameters  # noqa: E402
 from measure.trimpick import two_temperature_pick  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from model import CODES, block_decks, block_parameters, nested, run_all, write_init  # noqa: E402
+from model import CODES, block_decks, block_parameters, block_tasks, run_all, write_init  # noqa: E402
 
 SOURCES = ("model/waver_trim_model.sv", "logic/wt_decoder.sv", "model/trim_tb.sv")
 CORNERS = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
@@ -81,12 +81,14 @@ def circuit_curves(place):
     """{vdd: array [code, temperature]} of the whole circuit from the model bench's code sweeps."""
     curves = {vdd: np.full((len(CODES), TEMPS.size), np.nan) for vdd in (1.32, 1.08)}
     for code in CODES:
-        sweep = place / f"code{code}_0.txt"
+        sweep = place / f"code{code}_temps.txt"
         if not sweep.is_file():
             raise RecordError(f"{sweep}: not found")
-        values = nested(read_wrdata(sweep), TEMPS[::-1], 2, str(sweep))["v(vref)"]
-        curves[1.32][code] = values[0, ::-1]
-        curves[1.08][code] = values[1, ::-1]
+        data = read_wrdata(sweep)
+        if data.scale.size != TEMPS.size or not np.allclose(data.scale, TEMPS[::-1], atol=1e-9):
+            raise RecordError(f"{sweep}: not a sweep from {TEMPS[-1]:g} to {TEMPS[0]:g} C in 1 C steps")
+        curves[1.32][code] = data.vector("v(vref_hi)")[1][::-1]
+        curves[1.08][code] = data.vector("v(vref_lo)")[1][::-1]
     return curves
 
 
@@ -122,7 +124,7 @@ def sample_parameters(seed, header, folder):
     write_init(folder)
     try:
         decks = block_decks(header)
-        results = run_all(folder, decks)
+        results = run_all(block_tasks(folder, decks))
         params, _ = block_parameters([results[name][0] for name, *_ in decks])
     except (runlog.BenchError, MeasureError) as error:
         return seed, None, str(error)

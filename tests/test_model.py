@@ -19,9 +19,15 @@ CASES = ROOT / "tests" / "cases"
 SOURCES = [ROOT / "model" / "waver_trim_model.sv", ROOT / "logic" / "wt_decoder.sv", CASES / "model_points_tb.sv"]
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-SHARE_POINTS = 67
-SHARE_STEP = 0.02
-SHARES = ("core", "out", "ctat", "add", "sub")
+LINE_POINTS = 67
+LINE_STEP = 0.02
+SUPPLY_POINTS = 34
+SUPPLY_STEP = 0.04
+HEAD_POINTS = 26
+HEAD_STEP = 0.02
+LINES = ("core", "add", "sub")
+SURFACES = ("out", "ctat")
+TEMPS = ("cold", "nom", "hot")
 INVALID = -1.0
 WARNING = re.compile(r"WARNING: \S+waver_trim_model\.sv:\d+: waver_trim_model: (.*)")
 
@@ -34,7 +40,6 @@ OPEN_R2 = {
     "istep_add": 0.03125, "istep_add_tc1": 0.0, "istep_add_tc2": 0.0,
     "istep_sub": 0.025, "istep_sub_tc1": 0.0, "istep_sub_tc2": 0.0,
     "vdd_max": 1.32, "temp_min": -10.0, "temp_max": 90.0,
-    "core_shift": 0.0, "out_shift": 0.0, "ctat_shift": 0.0, "add_shift": 0.0, "sub_shift": 0.0,
 }
 
 # a typical set with every coefficient non-zero
@@ -47,19 +52,32 @@ LOADED = dict(
     istep_sub=0.0152, istep_sub_tc1=-7e-4, istep_sub_tc2=-1e-7,
 )
 
-SATURATED = {name: [0.0] + [1.0] * (SHARE_POINTS - 1) for name in SHARES}
-
-
-def ramp(start, width):
+def ramp(start, width, points=LINE_POINTS, step=LINE_STEP):
     """Share rising linearly from 0 at start to 1 at start + width."""
-    grid = SHARE_STEP * np.arange(SHARE_POINTS)
-    return list(np.clip((grid - start) / width, 0.0, 1.0))
+    return np.clip((step * np.arange(points) - start) / width, 0.0, 1.0)
+
+
+def surface(start, width):
+    """A mirror's share against headroom alone, the same at every supply."""
+    return np.tile(ramp(start, width, HEAD_POINTS, HEAD_STEP), (SUPPLY_POINTS, 1))
+
+
+SATURATED_LINE = ramp(0.0, LINE_STEP)
+SATURATED_SURFACE = surface(0.0, HEAD_STEP)
 
 
 def parameter_file(folder, scalars, shares=None, drop=None):
+    """shares maps a branch, or (branch, temperature), to its table; the rest are saturated."""
     values = dict(scalars)
-    for name, table in (shares or SATURATED).items():
-        values.update({f"{name}_share_{index}": value for index, value in enumerate(table)})
+    shares = shares or {}
+    for temp in TEMPS:
+        for name in LINES:
+            table = shares.get((name, temp), shares.get(name, SATURATED_LINE))
+            values.update({f"{name}_{temp}_{index}": value for index, value in enumerate(table)})
+        for name in SURFACES:
+            table = shares.get((name, temp), shares.get(name, SATURATED_SURFACE))
+            values.update({f"{name}_{temp}_{row}_{column}": value
+                           for row, line in enumerate(table) for column, value in enumerate(line)})
     if drop:
         del values[drop]
     path = folder / "params.txt"
@@ -172,7 +190,7 @@ def test_loaded_nodes_against_bracketed_solution(binary, tmp_path):
 def test_low_supply_follows_the_branch_compliance(binary, tmp_path):
     # R2 open, the core's share rising from 0.2 to 0.6 V, the output mirror's from 0 to 0.4 V of headroom:
     # VR = A·(vdd - VR)/0.4 with A = R1·S1·I1(vdd)·core share, so VR = A·vdd/(0.4 + A)
-    shares = dict(SATURATED, core=ramp(0.2, 0.4), out=ramp(0.0, 0.4))
+    shares = {"core": ramp(0.2, 0.4), "out": surface(0.0, 0.4)}
     values, _, _ = points(binary, parameter_file(tmp_path, OPEN_R2, shares))
     for m in range(0, 133, 4):
         vdd = m / 100.0
@@ -184,20 +202,28 @@ def test_low_supply_follows_the_branch_compliance(binary, tmp_path):
         assert values[(1, 8, 27.0, vdd)] == pytest.approx(expected, abs=1e-9), vdd
 
 
-def test_temperature_shifts_the_compliance(binary, tmp_path):
-    # the core's share rises from 0.2 to 1.0 V, half at 0.6 V; a shift of 1 mV/K reads it 63 mV
-    # further up at 90 C and 37 mV further down at -10 C
-    shares = dict(SATURATED, core=ramp(0.2, 0.8))
-    values, _, _ = points(binary, parameter_file(tmp_path, dict(OPEN_R2, core_shift=1e-3), shares))
+def test_compliance_between_the_table_temperatures(binary, tmp_path):
+    # the core's share at 0.6 V is 0.25 at -10 C, 0.5 at 27 C and 1 at 90 C, linear in temperature between
+    shares = {("core", "cold"): ramp(0.4, 0.8), ("core", "nom"): ramp(0.2, 0.8), ("core", "hot"): ramp(-0.2, 0.8)}
+    values, _, _ = points(binary, parameter_file(tmp_path, OPEN_R2, shares))
     assert values[(1, 8, 27.0, 0.6)] == pytest.approx(0.5 * 0.7 * 0.5, abs=1e-9)
-    assert values[(1, 8, 90.0, 0.6)] == pytest.approx(0.5 * 1.63 * 0.7 * 0.663 / 0.8 - 0.5 * 1.63 * 0.7 * 0.25,
-                                                      abs=1e-9)
-    assert values[(1, 8, -10.0, 0.6)] == pytest.approx(0.5 * 0.63 * 0.7 * (0.363 / 0.8), abs=1e-9)
+    assert values[(1, 8, 90.0, 0.6)] == pytest.approx(0.5 * 1.63 * 0.7 * 1.0, abs=1e-9)
+    assert values[(1, 8, -10.0, 0.6)] == pytest.approx(0.5 * 0.63 * 0.7 * 0.25, abs=1e-9)
+
+
+def test_output_mirror_follows_the_supply(binary, tmp_path):
+    # R2 open, the output mirror's share 0.5 at 0.6 V of supply and 1 above 0.8 V, at any headroom
+    table = np.ones((SUPPLY_POINTS, HEAD_POINTS))
+    table[:16] = 0.5
+    table[:, 0] = 0.0
+    values, _, _ = points(binary, parameter_file(tmp_path, OPEN_R2, {"out": table}))
+    assert values[(1, 8, 27.0, 0.6)] == pytest.approx(0.5 * 0.7 * 0.5, abs=1e-9)
+    assert values[(1, 8, 27.0, 0.8)] == pytest.approx(0.5 * 0.8, abs=1e-9)
 
 
 def test_vref_never_exceeds_the_supply(binary, tmp_path):
     # a thousand times the current would put VR at hundreds of volts without the mirror's compliance
-    shares = dict(SATURATED, out=ramp(0.0, 0.04))
+    shares = {"out": surface(0.0, 0.04)}
     values, _, _ = points(binary, parameter_file(tmp_path, dict(OPEN_R2, i1_27=1e-3), shares))
     for (reset_n, code, temp, vdd), vref in values.items():
         if isinstance(code, int) and 0.0 <= vdd <= 1.32 and -10.0 <= temp <= 90.0:
@@ -233,14 +259,17 @@ def test_builtin_values_without_a_file(binary):
 def test_missing_parameter_is_fatal(binary, tmp_path):
     done = run(binary, parameter_file(tmp_path, LOADED, drop="r2_tc2"))
     assert done.returncode != 0 and "FATAL" in done.stdout + done.stderr and "has no r2_tc2" in done.stdout + done.stderr
-    done = run(binary, parameter_file(tmp_path, LOADED, drop="sub_share_66"))
-    assert "has no sub_share_66" in done.stdout + done.stderr
+    done = run(binary, parameter_file(tmp_path, LOADED, drop="sub_hot_66"))
+    assert "has no sub_hot_66" in done.stdout + done.stderr
+    done = run(binary, parameter_file(tmp_path, LOADED, drop="ctat_cold_33_25"))
+    assert "has no ctat_cold_33_25" in done.stdout + done.stderr
 
 
 def test_share_outside_zero_to_one_is_fatal(binary, tmp_path):
-    shares = dict(SATURATED, ctat=[0.0] + [1.2] * (SHARE_POINTS - 1))
-    done = run(binary, parameter_file(tmp_path, LOADED, shares))
-    assert "FATAL" in done.stdout + done.stderr and "ctat_share_1 = 1.2" in done.stdout + done.stderr
+    table = SATURATED_SURFACE.copy()
+    table[4, 1] = 1.2
+    done = run(binary, parameter_file(tmp_path, LOADED, {("ctat", "hot"): table}))
+    assert "FATAL" in done.stdout + done.stderr and "ctat_hot_4_1 = 1.2" in done.stdout + done.stderr
 
 
 @pytest.mark.parametrize(

@@ -10,11 +10,11 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.modelfit import (  # noqa: E402
     fit_npn_law,
-    fit_share_shift,
     fit_supply,
     fit_temperature,
     npn_ve,
     read_parameters,
+    share_surface,
     share_table,
     worst_difference,
     write_parameters,
@@ -146,22 +146,59 @@ def test_share_table_rejects_bad_input(edit):
         share_table(x, current, GRID, saturated)
 
 
-@pytest.mark.parametrize("shift", [1.5e-3, -0.8e-3])
-def test_share_shift_recovered(shift):
-    table = np.clip((GRID - 0.3) / 0.4, 0.0, 1.0)
-    deltas = np.array([-37.0, 63.0])
-    shifted = [np.clip((GRID + shift * delta - 0.3) / 0.4, 0.0, 1.0) for delta in deltas]
-    assert fit_share_shift(GRID, table, deltas, shifted) == pytest.approx(shift, abs=2e-6)
+SUPPLIES = np.round(np.arange(0.0, 1.3201, 0.01), 6)
+HEADROOMS = 0.02 * np.arange(26)
 
 
-def test_share_shift_rejects_bad_input():
-    table = np.clip((GRID - 0.3) / 0.4, 0.0, 1.0)
+def mirror_ratio(supplies=SUPPLIES):
+    """2·(1 + 0.01·(vdd - 1.2)) saturated, rising over 0.2 V of headroom, or over 0.1 V below 0.5 V of supply."""
+    width = np.where(supplies < 0.5, 0.1, 0.2)[:, None]
+    return 2.0 * (1.0 + 0.01 * (supplies[:, None] - 1.2)) * np.clip(HEADROOMS[None, :] / width, 0.0, 1.0)
+
+
+def test_share_surface_by_hand():
+    surface = share_surface(SUPPLIES, mirror_ratio(), (1.08, 1.32), 0.04 * np.arange(34))
+    assert surface.shape == (34, 26)
+    # row 10 is 0.4 V, row 30 is 1.2 V; column 5 is 0.1 V of headroom
+    assert surface[10, 5] == pytest.approx(1.0, abs=1e-9)
+    assert surface[30, 5] == pytest.approx(0.5, abs=1e-9)
+    assert surface[30, 2] == pytest.approx(0.2, abs=1e-9)
+    assert surface[33, 10:] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_share_surface_fills_held_points_and_dead_rows():
+    ratio = mirror_ratio()
+    valid = np.ones(ratio.shape, bool)
+    valid[100:, :3] = False
+    ratio[100:, :3] = 7.0
+    live = SUPPLIES > 0.05
+    ratio[~live] = np.nan
+    surface = share_surface(SUPPLIES, ratio, (1.08, 1.32), SUPPLIES, valid=valid, live=live)
+    # a held point takes the nearest valid point of its row, a dead row the nearest live row
+    assert surface[110, :3] == pytest.approx(surface[110, 3])
+    assert surface[0] == pytest.approx(surface[6])
+    assert np.all(np.diff(surface, axis=1) >= 0)
+
+
+@pytest.mark.parametrize("edit", ["shape", "too_few_saturated", "nan", "unsorted", "no_valid_point"])
+def test_share_surface_rejects_bad_input(edit):
+    ratio = mirror_ratio()
+    supplies = SUPPLIES.copy()
+    saturated = (1.08, 1.32)
+    valid = None
+    if edit == "shape":
+        ratio = ratio[:, :1]
+    elif edit == "too_few_saturated":
+        saturated = (1.33, 1.5)
+    elif edit == "nan":
+        ratio[50, 4] = np.nan
+    elif edit == "unsorted":
+        supplies[3] = supplies[2]
+    else:
+        valid = np.ones(ratio.shape, bool)
+        valid[40] = False
     with pytest.raises(MeasureError):
-        fit_share_shift(GRID, table, [-37.0, 63.0], [table])
-    with pytest.raises(MeasureError):
-        fit_share_shift(GRID, table, [0.0], [table])
-    with pytest.raises(MeasureError):
-        fit_share_shift(GRID, table, [63.0], [table[:-1]])
+        share_surface(supplies, ratio, saturated, 0.04 * np.arange(34), valid=valid)
 
 
 # worst difference
