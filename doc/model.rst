@@ -108,7 +108,7 @@ The figures below are the model's against the whole circuit, from ``signoff sim 
      - 0.068
      - 4.95
      - −10 C, 0.44 V
-     - 182 s
+     - 210 s
    * - slow
      - 0.075
      - 3.71
