@@ -5,8 +5,10 @@
 # Devices sit in rows, and mirrors are point-symmetric arrays of equal units with dummies. Every terminal is
 # lifted to Metal3 and drops vertically into a channel beside its row, where each net owns a horizontal Metal2
 # track. A net that meets more than one channel, and every port, also owns a vertical Metal4 trunk, placed where
-# its via stacks clear the Metal3 drops. Ports are pinned at the top edge. The devices and their nets come from
-# the schematic (ip/*.sp), so that unit counts follow the netlist.
+# its via stacks clear the Metal3 drops. Ports are pinned at the top edge, except the code lines: they swing rail to
+# rail, so each keeps to its Metal2 track in the channel above the NMOS switches and is pinned at the left edge,
+# clear of the analog trunks. The devices and their nets come from the schematic (ip/*.sp), so that unit counts
+# follow the netlist.
 import math
 import os
 import re
@@ -156,6 +158,9 @@ def draw_diode(name, x, y):
     rect("m1", x + 0.09, y + 0.09, x + l - 0.09, y + w - 0.09)
 
 
+LEAD = 0.5  # PMOS switch leads, beyond the kit's
+
+
 class Item:
     """A device or a dummy in a row: its width, height and terminals (net, dx, dy, metal, side).
 
@@ -168,6 +173,7 @@ class Item:
             model, nets, params = DEV[name]
         self.model, self.nets, self.params = model, nets, params
         self.diode = None
+        self.lead = self.room = 0.0
         self.x = self.y = None
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             w, l = um(params["w"]), um(params["l"])
@@ -210,8 +216,13 @@ class Item:
         return self
 
     def strapped(self):
-        """A switch whose gate is reached by a Metal3 strap from its partner's gate, not from a track."""
-        self.terms = [t if t[4] != "above" else t[:4] + ("strap",) for t in self.terms]
+        """A switch whose gate is reached by a Metal3 strap from its partner's gate, not from a track.
+
+        Its source and drain are led out LEAD further from the gate and rise into the channel above, so that no Metal3
+        drop of theirs runs beside the strap, which carries the code line."""
+        self.lead = LEAD
+        (s, dx_s, dy_s, m_s, _), (d, dx_d, dy_d, m_d, _), g = self.terms
+        self.terms = [(s, dx_s - LEAD, dy_s, m_s, "above"), (d, dx_d + LEAD, dy_d, m_d, "above"), g[:4] + ("strap",)]
         return self
 
     def set_resistor_ends(self, flip):
@@ -236,9 +247,9 @@ class Item:
                 square("cont", gx, y + w + 0.40, 0.08)
                 xd = x + l + 0.53 + 2 * self.inset
                 rect("m1", x + 0.07, y - 0.645, x + 0.23, y + 0.1)  # each as wide as the via pad it meets
-                rect("m1", x - 0.345, y - 0.645, x + 0.23, y - 0.255)
+                rect("m1", x - 0.345 - self.lead, y - 0.645, x + 0.23, y - 0.255)
                 rect("m1", xd - 0.08, y - 0.645, xd + 0.08, y + 0.1)
-                rect("m1", xd - 0.08, y - 0.645, xd + 0.345 + 0.15, y - 0.255)
+                rect("m1", xd - 0.08, y - 0.645, xd + 0.345 + 0.15 + self.lead, y - 0.255)
                 if self.diode:
                     dw = um(DEV[self.diode][2]["l"])
                     draw_diode(self.diode, gx - dw / 2, y + w + 1.2)
@@ -455,6 +466,7 @@ for net in CODE:
     if len(nmos) != 1 or len(pmos) != 1 or net not in diodes:
         fail(f"code line {net}: expected one NMOS and one PMOS switch and a dpantenna, found {on}")
     pairs.append((Item(nmos[0]), Item(pmos[0]).strapped().with_diode(diodes[net])))
+    pairs[-1][0].room = pairs[-1][1].room = 2 * LEAD
     PLACED.add(diodes[net])
 # the core's cascodes, the follower and the feed's cascode fill the rest of the NMOS switches' row
 nlong = [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)]
@@ -494,7 +506,7 @@ for r in ROWS:
     x, r["placed"] = X0 + 3.0, []
     for item in r["items"]:
         r["placed"].append((item, x))
-        x += item.w + r["gap"]
+        x += item.w + r["gap"] + item.room
     r["right"] = x
 RIGHT = {reg: max(r["right"] for r in ROWS if r["region"] == reg) + 1.0 for reg in "np"}
 # the PMOS switches sit right above their NMOS partners
@@ -538,7 +550,8 @@ M4_PADS = sorted(x for terms in TERMS for _, x, _, metal, _ in terms if metal >=
 # trunks: each where its via stacks clear every Metal3 drop in its channels (0.65 um between centres) and other
 # trunks that share rows with it (0.8 um), as near as that allows to the middle of its terminals
 TOP_CH = 2 * len(ROWS)
-TRUNK_NETS = sorted((n for n, chs in NET_CH.items() if len(chs) > 1 or n in PORTS), key=natural)
+TRUNK_NETS = sorted((n for n, chs in NET_CH.items() if (len(chs) > 1 or n in PORTS) and n not in CODE), key=natural)
+LEFT_X = X0 - 1.8
 TRUNK_X, TRUNK_CH = {}, {}
 XMAX = max(RIGHT.values())
 
@@ -565,14 +578,18 @@ for net in by_span:
         fail(f"no place for the trunk of {net}")
 
 
+def end(net, xs):
+    """Where a net's track ends besides its terminals: its trunk, or for a code line the left edge."""
+    return LEFT_X if net in CODE else TRUNK_X.get(net, xs[0])
+
+
 def assign(terms, side):
     """Tracks by the left-edge rule: a net's interval runs over its terminals and its trunk."""
     xs = {}
     for net, x, _, _, s in terms:
         if s == side:
             xs.setdefault(net, []).append(x)
-    spans = sorted((min(v + [TRUNK_X.get(n, v[0])]) - 0.6, max(v + [TRUNK_X.get(n, v[0])]) + 0.6, n)
-                   for n, v in xs.items())
+    spans = sorted((min(v + [end(n, v)]) - 0.6, max(v + [end(n, v)]) + 0.6, n) for n, v in xs.items())
     ends, track = [], {}
     for lo, hi, n in spans:
         free = [k for k, end in enumerate(ends) if end < lo]
@@ -613,8 +630,12 @@ for i, (r, terms, route) in enumerate(zip(ROWS, TERMS, ROUTES)):
         via(2, x, ty)
     for (net, side), ty in track_y.items():
         xs = (route["xs_above"] if side == "above" else route["xs_below"])[net]
-        ends = xs + [TRUNK_X.get(net, xs[0])]
-        rect("m2", min(ends) - 0.15, ty - 0.15, max(ends) + 0.15, ty + 0.15)
+        ends = xs + [end(net, xs)]
+        rect("m2", max(min(ends) - 0.15, LEFT_X), ty - 0.15, max(ends) + 0.15, ty + 0.15)
+        if net in CODE:
+            rect("m2pin", LEFT_X, ty - 0.15, LEFT_X + 1.0, ty + 0.15)
+            for layer in ("m2pin", "m2"):
+                top.shapes(LAY[layer]).insert(db.DText(net, db.DTrans(LEFT_X + 0.5, ty)))
         if net in TRUNK_X:
             stack(TRUNK_X[net], ty, 2, 4)
             trunk_ys.setdefault(net, []).append(ty)
