@@ -15,8 +15,12 @@ from measure import MeasureError  # noqa: E402
 from measure.boxtc import box_tc_ppm  # noqa: E402
 from measure.trimpick import (  # noqa: E402
     CODES,
+    MID_CODE,
     add_sub_steps,
     best_code,
+    pick_loss_ppm,
+    read_error_tc_ppm,
+    slope_trim_residual_ppm,
     steps_ok,
     two_temperature_pick,
 )
@@ -24,22 +28,29 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 T_COLD = -10.0
 T_HOT = 90.0
-# a 1 C step puts 27 C on the sweep, so every code needs one operating point from scratch
+# 27 C must be a point of the sweep for the box TC, and a uniform sweep from -10 C meets it only in 1 C steps
 T_STEP = 1.0
 T_REF = 27.0
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
 # one ngspice process a code, because an operating point from scratch that followed other analyses
-# in the same process failed where a fresh process converged. 20 Newton iterations a gmin step
-# (itl2) run about six times faster than 500 and agree within 5 uV. The sweep starts hot, because
-# the operating point at -10 C failed for code 7 in most typical samples. A code that fails runs
-# again upwards, then with 500 iterations a step, then also with another pivot threshold, then also
-# with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step).
-RETRY_OPTIONS = ("", "itl2=500", "itl2=500 pivrel=1e-5", "itl2=500 gmin=1e-11")
-RETRIES = (("", True),) + tuple((options, False) for options in RETRY_OPTIONS)
-# the transient operating point never converged here and took a minute to fail, so it is cut to
-# 10 ns; the log check rejects any run that started it
-OPTRAN = "optran 0 1 1 0.2n 10n 0"
+# in the same process failed where a fresh process converged. The sweep starts hot, because the
+# operating point from scratch converged at 90 C where it failed at 27 and -10 C. Gmin stepping
+# took about 25 s and failed where source stepping alone converged in under 2 s, so the first set
+# steps the sources only. Source stepping grows its step by the count of Newton iterations that a
+# step took against itl2, and the configuration's itl2=20 made it fail, so itl2 is raised to 100.
+# A code that fails runs again upwards, then with 500 iterations and gmin stepping, then also with
+# another pivot threshold, then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step).
+SOURCE_ONLY = "0 0 1"
+WITH_GMIN = "0 1 1"
+RETRIES = (
+    ("itl2=100", SOURCE_ONLY, True),
+    ("itl2=100", SOURCE_ONLY, False),
+    ("itl2=500", WITH_GMIN, True),
+    ("itl2=500 pivrel=1e-5", WITH_GMIN, True),
+    ("itl2=500 gmin=1e-11", WITH_GMIN, True),
+)
 
 DUT = """
 vdd vdd 0 {vdd}
@@ -53,9 +64,14 @@ vcode1 c1 0 {bit1}
 rcode1 c1 code1 1k
 vcode2 c2 0 {bit2}
 rcode2 c2 code2 1k
+vcode3 c3 0 {bit3}
+rcode3 c3 code3 1k
 
-xdut vdd 0 vref rst_n code0 code1 code2 waver_trim
+xdut vdd 0 vref rst_n code0 code1 code2 code3 waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
+
+* without a start on vref the first Newton steps drive the rhigh chains past their vmax
+.nodeset v(vref)=0.55
 """
 
 
@@ -92,18 +108,20 @@ def write_init(folder):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
-def write_deck(folder, vdd, code, attempt, options, downward):
-    bits = {f"bit{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(3)}
+def write_deck(folder, vdd, code, attempt, options, steps, downward):
+    bits = {f"bit{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(4)}
     sweep = f"dc temp {T_HOT} {T_COLD} {-T_STEP}" if downward else f"dc temp {T_COLD} {T_HOT} {T_STEP}"
     lines = [
         f"waver-trim temperature sweep of code {code}",
         *includes(),
-        f".option {options}" if options else "",
+        f".option {options}",
         DUT.format(vdd=vdd, **bits),
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        OPTRAN,
+        # a step of 0 turns the transient operating point off, which never converged here and took
+        # minutes to fail
+        f"optran {steps} 0 10n 0",
         "save v(vref)",
         sweep,
         f"wrdata sweep{code}.txt v(vref)",
@@ -119,21 +137,25 @@ def write_deck(folder, vdd, code, attempt, options, downward):
 def simulate(folder, deck):
     log = deck.with_suffix(".log")
     with log.open("w") as out:
-        result = subprocess.run(
-            ["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT
-        )
-    if result.returncode != 0:
-        raise runlog.BenchError(f"ngspice exited with {result.returncode}, see {log}")
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    simulate.cpu_s += usage.ru_utime + usage.ru_stime
+    if returncode != 0:
+        raise runlog.BenchError(f"ngspice exited with {returncode}, see {log}")
     runlog.check_log(log)
+
+
+simulate.cpu_s = 0.0
 
 
 def run_code(folder, vdd, code):
     """Sweep one code, through the retry sets until one converges; return the set's index."""
     result = folder / f"sweep{code}.txt"
-    for attempt, (options, downward) in enumerate(RETRIES):
+    for attempt, (options, steps, downward) in enumerate(RETRIES):
         result.unlink(missing_ok=True)
         try:
-            simulate(folder, write_deck(folder, vdd, code, attempt, options, downward))
+            simulate(folder, write_deck(folder, vdd, code, attempt, options, steps, downward))
             return attempt
         except runlog.BenchError as error:
             print(f"code {code}, retry set {attempt} failed: {error}", file=sys.stderr)
@@ -150,6 +172,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tc-max", type=float, required=True)
     parser.add_argument("--tc-stretch", type=float, required=True)
+    parser.add_argument("--tc-own", type=float, required=True)
     args = parser.parse_args()
 
     folder = runlog.run_dir()
@@ -164,25 +187,35 @@ def main():
         cold.append(vref[np.argmin(np.abs(temp - T_COLD))])
         hot.append(vref[np.argmin(np.abs(temp - T_HOT))])
         at_ref.append(vref[np.argmin(np.abs(temp - T_REF))])
+        if code == MID_CODE:
+            residual = slope_trim_residual_ppm(temp, vref, T_COLD, T_HOT, T_REF)
 
     picked = two_temperature_pick(CODES, cold, hot)
     best = best_code(CODES, tc)
+    loss = pick_loss_ppm(CODES, cold, hot, tc)
     rising, steps = steps_ok(CODES, at_ref)
     step_add, step_sub = add_sub_steps(CODES, at_ref)
+    read = {error: read_error_tc_ppm(CODES, cold, hot, tc, error * 1e-3) for error in READ_ERRORS_MV}
 
     print(f"tc_ppm = {tc[picked]:.2f}")
     print(f"tc_pass = {int(tc[picked] <= args.tc_max)}")
     print(f"tc_pass_stretch = {int(tc[picked] <= args.tc_stretch)}")
+    print(f"tc_pass12 = {int(tc[picked] <= args.tc_own)}")
     print(f"code = {picked}")
     print(f"code_best = {best}")
     print(f"tc_best_ppm = {tc[best]:.2f}")
+    print(f"pick_loss_ppm = {loss:.3f}")
+    for error, worst in read.items():
+        print(f"tc_read{round(error * 10):02d}_ppm = {worst:.2f}")
+    print(f"residual_ppm = {residual:.2f}")
     print(f"steps_ok = {int(rising)}")
     print(f"step_min_mv = {min(steps) * 1e3:.3f}")
     print(f"step_max_mv = {max(steps) * 1e3:.3f}")
     print(f"step_add_mv = {step_add * 1e3:.3f}")
     print(f"step_sub_mv = {step_sub * 1e3:.3f}")
-    print(f"tc_code4_ppm = {tc[4]:.2f}")
+    print(f"tc_code8_ppm = {tc[MID_CODE]:.2f}")
     print(f"solver_retry = {attempt}")
+    print(f"cpu of the ngspice runs: {simulate.cpu_s:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,15 @@ from measure import MeasureError  # noqa: E402
 from measure.boxtc import box_tc_ppm  # noqa: E402
 from measure.linereg import line_reg_ppm_per_v  # noqa: E402
 from measure.settle import settle_us, started, startup_figures  # noqa: E402
-from measure.trimpick import add_sub_steps, best_code, steps_ok, two_temperature_pick  # noqa: E402
+from measure.trimpick import (  # noqa: E402
+    add_sub_steps,
+    best_code,
+    pick_loss_ppm,
+    read_error_tc_ppm,
+    slope_trim_residual_ppm,
+    steps_ok,
+    two_temperature_pick,
+)
 from measure.wrdata import read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -196,53 +204,62 @@ def test_settle_rejects_bad_input():
 # trim pick
 
 
-CODES = list(range(8))
+CODES = list(range(16))
+MOVES = np.abs(np.arange(16) - 8.0)
 
 
 def test_two_temperature_pick_least_move():
-    cold = np.full(8, 0.55)
-    hot = cold + np.array([8, 6, 4, 2, 1, 3, 5, 7]) * 1e-3
-    assert two_temperature_pick(CODES, cold, hot) == 4
+    cold = np.full(16, 0.55)
+    hot = cold + (MOVES + 0.5) * 1e-3
+    hot[11] = cold[11] + 0.2e-3
+    assert two_temperature_pick(CODES, cold, hot) == 11
     # sign of the move does not matter, only its size
-    hot2 = cold - np.array([8, 6, 4, 0.5, 1, 3, 5, 7]) * 1e-3
+    hot2 = cold - (MOVES + 0.5) * 1e-3
+    hot2[3] = cold[3] - 0.1e-3
     assert two_temperature_pick(CODES, cold, hot2) == 3
 
 
 def test_pick_does_not_depend_on_order():
-    cold = np.full(8, 0.55)
-    move = np.array([5, 4, 3, 2, 2.5, 6, 7, 8]) * 1e-3
+    cold = np.full(16, 0.55)
+    move = (MOVES + 1.0) * 1e-3
+    move[5] = 0.3e-3
     forward = two_temperature_pick(CODES, cold, cold + move)
     backward = two_temperature_pick(CODES[::-1], cold[::-1], (cold + move)[::-1])
-    assert forward == backward == 3
-    tc = [9.0, 7.0, 5.0, 1.0, 2.0, 3.0, 4.0, 6.0]
-    assert best_code(CODES, tc) == 3
-    assert best_code(CODES[::-1], tc[::-1]) == 3
+    assert forward == backward == 5
+    tc = list(MOVES + 3.0)
+    tc[12] = 1.0
+    assert best_code(CODES, tc) == 12
+    assert best_code(CODES[::-1], tc[::-1]) == 12
 
 
 def test_ties_go_to_the_code_nearest_the_middle():
-    tc = [1.0, 2.0, 2.0, 3.0, 4.0, 1.0, 2.0, 1.0]
-    assert best_code(CODES, tc) == 5
-    assert best_code(CODES, [1.0] * 8) == 4
+    tc = [5.0] * 16
+    tc[0] = tc[6] = tc[11] = 1.0
+    assert best_code(CODES, tc) == 6
+    tc[9] = 1.0
+    assert best_code(CODES, tc) == 9
+    assert best_code(CODES, [1.0] * 16) == 8
 
 
 def test_steps_ok():
-    rising = 0.53 + 0.007 * np.arange(8)
+    rising = 0.53 + 0.0016 * np.arange(16)
     ok, steps = steps_ok(CODES, rising)
-    assert ok and steps == pytest.approx([0.007] * 7)
+    assert ok and steps == pytest.approx([0.0016] * 15)
     assert steps_ok(CODES[::-1], rising[::-1])[0]
     assert not steps_ok(CODES, rising[::-1])[0]
     flat = rising.copy()
-    flat[5] = flat[4]
+    flat[9] = flat[8]
     assert not steps_ok(CODES, flat)[0]
 
 
 @pytest.mark.parametrize(
     "codes",
     [
-        [0, 1, 2, 3, 4, 5, 6],
-        [0, 1, 2, 3, 4, 5, 6, 6],
-        [0, 1, 2, 3, 4, 5, 6, 8],
-        [0, 1, 2, 3.5, 4, 5, 6, 7],
+        list(range(15)),
+        list(range(15)) + [14],
+        list(range(15)) + [16],
+        list(range(8)),
+        [0, 1, 2, 3.5] + list(range(4, 16)),
         [],
     ],
 )
@@ -253,45 +270,201 @@ def test_pick_rejects_bad_codes(codes):
 
 def test_pick_rejects_bad_values():
     with pytest.raises(MeasureError):
-        two_temperature_pick(CODES, [0.55] * 8, [0.55] * 7)
+        two_temperature_pick(CODES, [0.55] * 16, [0.55] * 15)
     with pytest.raises(MeasureError):
-        best_code(CODES, [1.0] * 7 + [np.nan])
+        best_code(CODES, [1.0] * 15 + [np.nan])
+
+
+def step_vref(add, sub):
+    return [0.55 + (k - 8) * (add if k > 8 else sub) for k in range(16)]
 
 
 def test_add_and_subtract_steps_apart():
-    # 7 mV add steps above code 4, 6 mV subtract steps below it
-    vref = [0.55 + (k - 4) * (7e-3 if k > 4 else 6e-3) for k in range(8)]
-    add, sub = add_sub_steps(list(range(8)), vref)
-    assert add == pytest.approx(7e-3, rel=1e-9)
-    assert sub == pytest.approx(6e-3, rel=1e-9)
+    # 1.7 mV add steps above code 8, 1.5 mV subtract steps below it
+    add, sub = add_sub_steps(CODES, step_vref(1.7e-3, 1.5e-3))
+    assert add == pytest.approx(1.7e-3, rel=1e-9)
+    assert sub == pytest.approx(1.5e-3, rel=1e-9)
 
 
 def test_add_and_subtract_steps_in_any_order_and_sign():
-    vref = [0.55 + (k - 4) * (7e-3 if k > 4 else 6e-3) for k in range(8)]
-    order = [3, 7, 0, 4, 6, 1, 5, 2]
+    vref = step_vref(1.7e-3, 1.5e-3)
+    order = [3, 15, 0, 8, 12, 1, 9, 2, 14, 4, 5, 6, 7, 10, 11, 13]
     add, sub = add_sub_steps(order, [vref[k] for k in order])
-    assert (add, sub) == (pytest.approx(7e-3), pytest.approx(6e-3))
-    falling = [0.55 - (k - 4) * 5e-3 for k in range(8)]
-    add, sub = add_sub_steps(list(range(8)), falling)
-    assert (add, sub) == (pytest.approx(-5e-3), pytest.approx(-5e-3))
+    assert (add, sub) == (pytest.approx(1.7e-3), pytest.approx(1.5e-3))
+    add, sub = add_sub_steps(CODES, step_vref(-1.2e-3, -1.2e-3))
+    assert (add, sub) == (pytest.approx(-1.2e-3), pytest.approx(-1.2e-3))
 
 
 def test_add_and_subtract_steps_take_the_mean():
-    # steps of 6, 7 and 8 mV above code 4 average (6 + 7 + 8) / 3 per step of code
-    vref = [0.5, 0.51, 0.52, 0.53, 0.55, 0.556, 0.564, 0.574]
-    add, _ = add_sub_steps(list(range(8)), vref)
-    assert add == pytest.approx((6e-3 + 7e-3 + 8e-3) / 3, rel=1e-9)
+    # code 9 one step of 1 mV, code 10 two of 2 mV, the rest 1.5 mV a step
+    vref = step_vref(1.5e-3, 1.5e-3)
+    vref[9] = 0.55 + 1e-3
+    vref[10] = 0.55 + 4e-3
+    add, _ = add_sub_steps(CODES, vref)
+    assert add == pytest.approx((1e-3 + 2e-3 + 5 * 1.5e-3) / 7, rel=1e-9)
 
 
 @pytest.mark.parametrize(
     "codes, vref",
     [
-        (list(range(7)), [0.55] * 7),
-        (list(range(8)), [0.55] * 7),
-        (list(range(8)), [0.55, np.nan, 0.55, 0.55, 0.55, 0.55, 0.55, 0.55]),
-        ([0, 1, 2, 3, 3, 5, 6, 7], [0.55] * 8),
+        (list(range(15)), [0.55] * 15),
+        (CODES, [0.55] * 15),
+        (CODES, [0.55] * 7 + [np.nan] + [0.55] * 8),
+        (list(range(15)) + [14], [0.55] * 16),
+        (CODES, ["0.55"] * 15 + ["x"]),
     ],
 )
 def test_add_and_subtract_steps_reject_bad_input(codes, vref):
     with pytest.raises(MeasureError):
         add_sub_steps(codes, vref)
+
+
+# loss of the pick against the best code
+
+
+def test_pick_loss_is_the_difference_of_the_two_tcs():
+    cold = np.full(16, 0.55)
+    move = (MOVES + 1.0) * 1e-3
+    move[7] = 0.1e-3
+    tc = list(MOVES * 4.0 + 3.0)
+    tc[7] = 6.5
+    tc[9] = 2.5
+    # the pick is code 7 at 6.5 ppm/C, the best code 9 at 2.5 ppm/C
+    assert pick_loss_ppm(CODES, cold, cold + move, tc) == pytest.approx(4.0, abs=1e-12)
+    tc[9], tc[7] = 6.5, 2.5
+    assert pick_loss_ppm(CODES, cold, cold + move, tc) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pick_loss_in_any_code_order():
+    cold = np.full(16, 0.55)
+    hot = cold + (MOVES + 1.0) * 1e-3
+    hot[10] = cold[10] + 0.2e-3
+    tc = np.full(16, 20.0)
+    tc[10] = 5.0
+    tc[4] = 1.5
+    order = CODES[::-1]
+    assert pick_loss_ppm(order, cold[order], hot[order], tc[order]) == pytest.approx(3.5, abs=1e-12)
+
+
+def test_pick_loss_rejects_bad_input():
+    cold = [0.55] * 16
+    with pytest.raises(MeasureError):
+        pick_loss_ppm(CODES, cold, cold, [1.0] * 15)
+    with pytest.raises(MeasureError):
+        pick_loss_ppm(CODES, cold, cold, [1.0] * 15 + [np.inf])
+    with pytest.raises(MeasureError):
+        pick_loss_ppm(CODES, cold, ["a"] * 16, [1.0] * 16)
+
+
+# pick with reading errors
+
+
+def reading_case(tc_below, tc_above):
+    # code 8 does not move, codes 7 and 9 move 0.5 mV, the others more
+    cold = np.full(16, 0.55)
+    hot = cold + MOVES * 0.5e-3
+    tc = MOVES * 10.0 + 2.0
+    tc[7], tc[9] = tc_below, tc_above
+    return cold, hot, tc
+
+
+def test_small_reading_error_keeps_the_pick():
+    # the pick moves only once two readings can differ by 0.25 mV, so 0.1 mV never moves it
+    cold, hot, tc = reading_case(8.0, 10.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.0) == pytest.approx(2.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.1e-3) == pytest.approx(2.0)
+
+
+def test_larger_reading_error_reaches_the_worst_neighbour():
+    cold, hot, tc = reading_case(8.0, 10.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.2e-3) == pytest.approx(10.0)
+    cold, hot, tc = reading_case(10.0, 8.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.2e-3) == pytest.approx(10.0)
+
+
+def test_reading_error_is_repeatable_and_grows_with_the_amplitude():
+    cold, hot, tc = reading_case(8.0, 10.0)
+    first = read_error_tc_ppm(CODES, cold, hot, tc, 0.5e-3)
+    assert first == read_error_tc_ppm(CODES, cold, hot, tc, 0.5e-3)
+    # two readings of 0.5 mV move a difference by up to 1 mV, so codes up to three away
+    # (1.5 mV) can win against code 8, and the worst of them is 32 ppm/C
+    assert first == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize(
+    "amplitude, draws",
+    [(-0.1e-3, 100), (np.nan, 100), ("x", 100), (0.1e-3, 0), (0.1e-3, 2.5), (0.1e-3, True)],
+)
+def test_reading_error_rejects_bad_arguments(amplitude, draws):
+    cold, hot, tc = reading_case(8.0, 10.0)
+    with pytest.raises(MeasureError):
+        read_error_tc_ppm(CODES, cold, hot, tc, amplitude, draws=draws)
+
+
+def test_reading_error_rejects_bad_records():
+    cold, hot, tc = reading_case(8.0, 10.0)
+    with pytest.raises(MeasureError):
+        read_error_tc_ppm(CODES, cold, hot[:15], tc, 0.1e-3)
+    hot[3] = np.nan
+    with pytest.raises(MeasureError):
+        read_error_tc_ppm(CODES, cold, hot, tc, 0.1e-3)
+
+
+# residual after an ideal slope trim
+
+SWEEP = np.arange(-10.0, 91.0, 1.0)
+
+
+def test_residual_of_a_bow():
+    # a bow c (T + 10)(T - 90) is what the chord leaves of c (T - 40)^2, 2500 c deep at 40 C
+    bow = 1e-7
+    vref = 0.55 + bow * (SWEEP - 40.0) ** 2
+    expected = 2500 * bow / ((0.55 + bow * 13.0**2) * 100.0) * 1e6
+    assert slope_trim_residual_ppm(SWEEP, vref) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(4.545, rel=1e-3)
+
+
+def test_residual_ignores_the_slope_and_the_sign_of_the_bow():
+    bow = 1e-7
+    base = 0.55 + bow * (SWEEP - 40.0) ** 2
+    tilted = base + 30e-6 * (SWEEP - 27.0)
+    assert slope_trim_residual_ppm(SWEEP, tilted) == pytest.approx(slope_trim_residual_ppm(SWEEP, base), rel=1e-9)
+    flipped = 0.55 - bow * (SWEEP - 40.0) ** 2
+    assert slope_trim_residual_ppm(SWEEP, flipped) == pytest.approx(
+        2500 * bow / ((0.55 - bow * 169.0) * 100.0) * 1e6, rel=1e-9
+    )
+
+
+def test_residual_of_a_straight_line_is_zero():
+    assert slope_trim_residual_ppm(SWEEP, 0.55 - 20e-6 * SWEEP) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_residual_of_a_cubic():
+    # (T - 40)^3 less its chord is (T + 10)(T - 40)(T - 90), extremes at 40 -+ 50/sqrt(3) C
+    cube = 1e-9
+    temp = np.arange(-10.0, 90.01, 0.5)
+    temp = np.sort(np.append(temp[temp != 27.0], 27.0))
+    vref = 0.55 + cube * (temp - 40.0) ** 3
+    shape = (temp + 10.0) * (temp - 40.0) * (temp - 90.0)
+    expected = cube * (shape.max() - shape.min()) / ((0.55 + cube * (-13.0) ** 3) * 100.0) * 1e6
+    assert slope_trim_residual_ppm(temp, vref) == pytest.approx(expected, rel=1e-9)
+    assert cube * (shape.max() - shape.min()) == pytest.approx(2 * 125000 / (3 * np.sqrt(3)) * 2 * cube, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "temps, vref",
+    [
+        (SWEEP[:2], [0.55, 0.55]),
+        (SWEEP, np.append(np.full(100, 0.55), np.nan)),
+        (SWEEP, np.full(100, 0.55)),
+        (SWEEP[::-1], np.full(101, 0.55)),
+        (SWEEP[SWEEP != 27.0], np.full(100, 0.55)),
+        (SWEEP[SWEEP != 90.0], np.full(100, 0.55)),
+        (SWEEP[1:], np.full(100, 0.55)),
+        (SWEEP, np.where(SWEEP == 27.0, 0.0, 0.55)),
+        (SWEEP, ["0.55"] * 100 + ["x"]),
+    ],
+)
+def test_residual_rejects_bad_input(temps, vref):
+    with pytest.raises(MeasureError):
+        slope_trim_residual_ppm(temps, vref)
