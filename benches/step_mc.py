@@ -14,7 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import runlog  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.trimpick import MID_CODE  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
@@ -40,13 +42,17 @@ CORNERS = {
     "fast": {"mos": "mos_ff", "res": "res_bcs", "hbt": "hbt_bcs", "cap": "cap_bcs", "dio": "dio_ff", "vdd": 1.32},
 }
 
-# a code whose operating point fails with one set runs again with the next. Gmin stepping took
-# about 25 s and failed where source stepping alone converged in under 2 s, so the nominal sample
-# steps the sources only, with itl2 at 100 because source stepping sizes its steps by it. A
-# mismatch sample starts with a Newton iteration from the nominal sample's nodes at the same code,
-# because source stepping alone failed for some of them at tt. optran's first three fields switch
-# that first iteration, gmin stepping and source stepping.
-NOMINAL_OPTIONS = (("reltol=1e-4 itl2=100", "0 0 1"),)
+# gmin and source stepping fail at slow (NaN from the first iteration at mos_ss) and in some
+# samples at tt, and a transient operating point chosen in a DC sweep stopped with a time step too
+# small. So the nominal sample's operating point at each code comes from an op analysis by a 200 us
+# transient from 0 V (or by source stepping where that fails), and every sweep starts with a
+# Newton iteration from those node voltages.
+# optran's first three fields switch that first iteration, gmin stepping and source stepping.
+NODES_OPTIONS = "reltol=1e-4 method=gear"
+CHOSEN_OPTRAN = "0 0 0 100n 200u 0"
+SOURCE_STEPPING = ("reltol=1e-4 itl2=100", "0 0 1 0 10n 0")
+VREF_NODESET = """* without a start on vref the first Newton steps drive the rhigh chains past their vmax
+.nodeset v(vref)=0.55"""
 SPICE_OPTIONS = (
     ("reltol=1e-4 itl2=100", "1 0 1"),
     ("reltol=1e-4 itl2=500", "1 1 1"),
@@ -122,7 +128,7 @@ def code_sources(vdd):
     return "\n".join(lines)
 
 
-def bench_deck(cells, netlists, options, corner, mismatch, nodeset=".nodeset v(vref)=0.55"):
+def bench_deck(cells, netlists, options, corner, mismatch, nodeset):
     section = "_mismatch" if mismatch else ""
     includes = "\n".join(f".include {path}" for path in [cells, *netlists])
     return f"""* waver_trim trim step monte carlo
@@ -140,7 +146,6 @@ vss vss 0 0
 
 xdut vdd vss vref rst_n code0 code1 code2 code3 waver_trim
 
-* without a start on vref the first Newton steps drive the rhigh chains past their vmax
 {nodeset}
 
 .option {options}
@@ -148,7 +153,7 @@ xdut vdd vss vref rst_n code0 code1 code2 code3 waver_trim
 """
 
 
-def code_deck(seed, bench, vdd, code, steps, dump=False):
+def code_deck(seed, bench, vdd, code, steps):
     lines = [
         f"* waver_trim trim step monte carlo, seed {seed}, code {code}",
         ".control",
@@ -164,8 +169,6 @@ def code_deck(seed, bench, vdd, code, steps, dump=False):
     # minutes to fail
     lines.append(f"optran {steps} 0 10n 0")
     lines += [f"alter vcode{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
-    if dump:
-        lines += [f"option temp={HOT_C:g}", "op", "print all > nodes.txt"]
     # the sweep starts hot, because the operating point from scratch at -10 C failed at tt
     lines += [f"dc temp {HOT_C:g} {COLD_C:g} {-SWEEP_STEP_C:g}", f"wrdata code{code}.txt v(vref)", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -193,11 +196,11 @@ def chord_slope(folder, code):
     return (vref[-1] - vref[0]) / (HOT_C - COLD_C) * 1e6, vref
 
 
-def run_code(seed, bench, steps, spiceinit, folder, vdd, code, dump):
+def run_code(seed, bench, steps, spiceinit, folder, vdd, code):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"code{code}.txt").unlink(missing_ok=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "sample.cir").write_text(code_deck(seed, bench, vdd, code, steps, dump))
+    (folder / "sample.cir").write_text(code_deck(seed, bench, vdd, code, steps))
 
     env = dict(os.environ, PDK=KIT)
     with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
@@ -209,26 +212,32 @@ def run_code(seed, bench, steps, spiceinit, folder, vdd, code, dump):
     return slope, vref, usage.ru_utime + usage.ru_stime
 
 
-def sample_or_fault(seed, benches, spiceinit, folder, vdd, dump=False):
-    """Slopes of one sample, each code through the option sets until one converges."""
-    sets = NOMINAL_OPTIONS if dump else SPICE_OPTIONS
-    slope, vref, nodes, cpu, used = {}, {}, {}, 0.0, 0
+def sample_or_fault(seed, benches, spiceinit, folder, vdd, own_bench=None):
+    """Slopes of one sample, each code through the option sets until one converges.
+
+    When the first set fails, own_bench gives a bench that starts from the sample's own nodes,
+    which runs with the first set before the sets with gmin stepping, because gmin stepping took
+    about 25 s where the sample's own nodes took about 10 s.
+    """
+    slope, vref, cpu, used = {}, {}, 0.0, 0
     for code in RUN_CODES:
-        for attempt, bench in enumerate(benches):
+        tries = [(attempt, by_code[code], options) for attempt, (by_code, options) in enumerate(zip(benches, SPICE_OPTIONS))]
+        if own_bench:
+            tries.insert(1, (len(tries), None, SPICE_OPTIONS[0]))
+        for attempt, bench, options in tries:
             place = folder / f"code{code}_options{attempt}"
             try:
-                slope[code], vref[code], seconds = run_code(
-                    seed, bench[code] if isinstance(bench, dict) else bench, sets[attempt][1],
-                    spiceinit, place, vdd, code, dump
-                )
+                if bench is None:
+                    bench, seconds = own_bench(seed, code, place / "nodes")
+                    cpu += seconds
+                slope[code], vref[code], seconds = run_code(seed, bench, options[1], spiceinit, place, vdd, code)
             except ConvergenceError as error:
-                print(f"{seed:4d} code {code}: no convergence with {' '.join(sets[attempt])}: {error}", flush=True)
+                print(f"{seed:4d} code {code}: no convergence with {' '.join(options)}: {error}", flush=True)
                 continue
             except (BenchError, MeasureError) as error:
                 return {"seed": seed, "fault": str(error)}
             cpu += seconds
             used = max(used, attempt)
-            nodes[code] = place / "nodes.txt"
             break
         else:
             return {"seed": seed, "fault": f"code {code}: no option set converged"}
@@ -240,7 +249,6 @@ def sample_or_fault(seed, benches, spiceinit, folder, vdd, dump=False):
         "vref_cold": vref[MID_CODE][0],
         "cpu_s": cpu,
         "options": used,
-        "nodes": nodes,
     }
 
 
@@ -258,11 +266,57 @@ def spare_steps(slope8, step_sub, step_add, scale):
     return null_code - LOW_CODE, HIGH_CODE - null_code
 
 
-def nodeset_of(path):
+def sample_nodes(benches, spiceinit, folder, vdd, code, seed=0):
+    """Node voltages of a sample at the hot end, by the chosen transient operating point.
+
+    When the transient fails (code 15 of the nominal sample at fast), source stepping follows.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    cpu = 0.0
+    for attempt, (bench, (options, steps)) in enumerate(zip(benches, ((NODES_OPTIONS, CHOSEN_OPTRAN), SOURCE_STEPPING))):
+        deck = folder / f"nodes_{attempt}.cir"
+        lines = [
+            f"* waver_trim nodes of seed {seed}, code {code}",
+            ".control",
+            "set num_threads=1",
+            *([f"setseed {seed}"] if seed else []),
+            f"source {bench}",
+            f"option {options}",
+            f"optran {steps}",
+            *[f"alter vcode{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)],
+            f"option temp={HOT_C:g}",
+            "op",
+            "print all > nodes.txt",
+            ".endc",
+            ".end",
+            "",
+        ]
+        deck.write_text("\n".join(lines))
+        (folder / "nodes.txt").unlink(missing_ok=True)
+        log = folder / f"nodes_{attempt}.log"
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                       stderr=subprocess.STDOUT, env=dict(os.environ, PDK=KIT))
+            _, status, usage = os.wait4(process.pid, 0)
+        cpu += usage.ru_utime + usage.ru_stime
+        try:
+            if os.waitstatus_to_exitcode(status) != 0:
+                raise runlog.BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)}, see {log}")
+            runlog.check_log(log, deck=deck)
+        except runlog.BenchError as error:
+            print(f"{seed:4d} code {code}: no nodes with {options} {steps}: {error}", flush=True)
+            continue
+        return nodeset_of(folder / "nodes.txt", seed), cpu
+    raise BenchError(f"code {code}: no operating point for the node voltages")
+
+
+def nodeset_of(path, seed=0):
     """A .nodeset of every circuit node that ngspice printed, sources and device nodes left out."""
     if not path.is_file():
         raise BenchError(f"{path}: no node voltages of the nominal sample")
-    lines = [".nodeset"]
+    sample = f"seed {seed}" if seed else "the nominal sample"
+    lines = [f"* every node of {sample} at 90 C, where the first Newton iteration starts", ".nodeset"]
     for line in path.read_text().splitlines():
         match = NODE.match(line.strip())
         if not match:
@@ -313,21 +367,32 @@ def prepare(args, corner_name):
     copies[-1].write_text(netlist)
 
     corner = CORNERS[corner_name]
-    nominal = []
-    for attempt, (options, _) in enumerate(NOMINAL_OPTIONS):
-        nominal.append(run_dir / f"bench_nominal_{attempt}.cir")
-        nominal[-1].write_text(bench_deck(kit["cells"], copies, options, corner, False))
+    # the transient operating point starts from 0 V on every node, so its decks have no .nodeset,
+    # while source stepping failed at fast without one on vref
+    plain = {}
+    for mismatch in (False, True):
+        kind = "mc" if mismatch else "nominal"
+        plain[mismatch] = (run_dir / f"bench_nodes_{kind}.cir", run_dir / f"bench_nodes_{kind}_vref.cir")
+        plain[mismatch][0].write_text(bench_deck(kit["cells"], copies, NODES_OPTIONS, corner, mismatch, ""))
+        plain[mismatch][1].write_text(bench_deck(kit["cells"], copies, NODES_OPTIONS, corner, mismatch, VREF_NODESET))
 
-    def mismatch_benches(nodesets):
+    def benches_of(nodesets, mismatch):
         benches = []
         for attempt, (options, _) in enumerate(SPICE_OPTIONS):
             benches.append({})
             for code, nodeset in nodesets.items():
-                benches[-1][code] = run_dir / f"bench_mc_code{code}_{attempt}.cir"
-                benches[-1][code].write_text(bench_deck(kit["cells"], copies, options, corner, True, nodeset))
+                name = f"bench_{'mc' if mismatch else 'nominal'}_code{code}_{attempt}.cir"
+                benches[-1][code] = run_dir / name
+                benches[-1][code].write_text(bench_deck(kit["cells"], copies, options, corner, mismatch, nodeset))
         return benches
 
-    return run_dir, nominal, mismatch_benches, kit["spiceinit"], product
+    def own_bench(seed, code, folder):
+        nodeset, seconds = sample_nodes(plain[True], kit["spiceinit"], folder, corner["vdd"], code, seed)
+        path = folder / "bench.cir"
+        path.write_text(bench_deck(kit["cells"], copies, SPICE_OPTIONS[0][0], corner, True, nodeset))
+        return path, seconds
+
+    return run_dir, plain[False], benches_of, own_bench, kit["spiceinit"], product
 
 
 def print_sample(result):
@@ -381,7 +446,7 @@ def summary(corner_name, product, nominal, results):
 
 
 def run_corner(args, corner_name):
-    run_dir, nominal_benches, mismatch_benches, spiceinit, product = prepare(args, corner_name)
+    run_dir, plain, benches_of, own_bench, spiceinit, product = prepare(args, corner_name)
     vdd = CORNERS[corner_name]["vdd"]
     print(f"{corner_name}: {', '.join(CORNERS[corner_name][key] for key in ('mos', 'res', 'hbt', 'cap'))}, "
           f"vdd {vdd} V, step I1/{4 * product}, in {run_dir}")
@@ -389,16 +454,22 @@ def run_corner(args, corner_name):
     print(f"{'':>4} {'uV/K':>9} {'uV/K':>8} {'uV/K':>8} {'mV':>8} {'s':>6}")
 
     # seed 0 is the nominal sample, run from the sections without mismatch
-    nominal = sample_or_fault(0, nominal_benches, spiceinit, run_dir / "nominal", vdd, dump=True)
+    nodesets, nodes_cpu = {}, 0.0
+    try:
+        for code in RUN_CODES:
+            nodesets[code], seconds = sample_nodes(plain, spiceinit, run_dir / "nodes" / f"code{code}", vdd, code)
+            nodes_cpu += seconds
+    except BenchError as error:
+        return None, [{"seed": 0, "fault": str(error)}]
+    print(f"nodes of the nominal sample: {nodes_cpu:.1f} s of cpu")
+    nominal = sample_or_fault(0, benches_of(nodesets, False), spiceinit, run_dir / "nominal", vdd)
     print_sample(nominal)
     if "fault" in nominal:
         return None, [nominal]
-    benches = mismatch_benches({code: nodeset_of(path) for code, path in nominal.pop("nodes").items()})
+    benches = benches_of(nodesets, True)
 
     def one(seed):
-        result = sample_or_fault(seed, benches, spiceinit, run_dir / f"seed_{seed:02d}", vdd)
-        result.pop("nodes", None)
-        return result
+        return sample_or_fault(seed, benches, spiceinit, run_dir / f"seed_{seed:02d}", vdd, own_bench)
 
     results, faults = [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
