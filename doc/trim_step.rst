@@ -171,7 +171,7 @@ The same samples with the code-8 slope moved by -9.48 uV/K at every corner, so t
      - 1.01, 6.89
      - -0.74, 6.86
 
-After that re-centring slow and tt hold even I1/80, and fast holds I1/48 only. Fast sits 14.2 uV/K above tt in the nominal sample and its mean, so the fast corner sets the step unless the corner shift of the untrimmed slope is reduced as well.
+After that re-centring slow and tt hold even I1/80, and fast holds I1/48 only. Fast sits 14.2 uV/K above tt in the nominal sample and its mean, so the fast corner sets the step unless the corner shift of the untrimmed slope is reduced as well. The untrimmed slopes of all three corners span 56.5 uV/K (-7.94 at slow to 48.56 at fast). Moved by -15.4 uV/K instead, which puts the nominal sample at tt near code 9, they leave 2.07 steps below at fast and 2.21 above at slow at I1/64, and 2.44 and 2.51 at I1/60.
 
 Scaling of the step
 -------------------
