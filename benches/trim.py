@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import oppoint  # noqa: E402
 import runlog  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.boxtc import box_tc_ppm  # noqa: E402
@@ -31,97 +32,53 @@ T_HOT = 90.0
 # 27 C must be a point of the sweep for the box TC, and a uniform sweep from -10 C meets it only in 1 C steps
 T_STEP = 1.0
 T_REF = 27.0
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
-# one ngspice process a code, because an operating point from scratch that followed other analyses
-# in the same process failed where a fresh process converged. The sweep starts hot, because the
-# operating point from scratch converged at 90 C where it failed at 27 and -10 C. Gmin stepping
-# took about 25 s and failed where source stepping alone converged in under 2 s, so the first set
-# steps the sources only. Source stepping grows its step by the count of Newton iterations that a
-# step took against itl2, and the configuration's itl2=20 made it fail, so itl2 is raised to 100.
-# A code that fails runs again upwards, then with 500 iterations and gmin stepping, then also with
-# another pivot threshold, then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step).
-SOURCE_ONLY = "0 0 1"
-WITH_GMIN = "0 1 1"
+# every code gets an operating point of its own: a supply sweep from 0 V at the sweep's first
+# temperature, then the temperature sweep from that point (benches/oppoint.py), because gmin and
+# source stepping from scratch fail at slow. The sweep runs from 90 C down; a code that fails runs
+# again from -10 C up, then with 500 Newton iterations a point, then also with a gmin of 1e-11 S
+# (5 pA at 0.5 V, under 0.1 % of a step).
 RETRIES = (
-    ("itl2=100", SOURCE_ONLY, True),
-    ("itl2=100", SOURCE_ONLY, False),
-    ("itl2=500", WITH_GMIN, True),
-    ("itl2=500 pivrel=1e-5", WITH_GMIN, True),
-    ("itl2=500 gmin=1e-11", WITH_GMIN, True),
+    ("", True),
+    ("", False),
+    ("itl2=500", True),
+    ("itl2=500 gmin=1e-11", True),
 )
 
 DUT = """
 vdd vdd 0 {vdd}
 
-* trim register, released from reset, its code bits through the register's 1 kohm
-vrst rst 0 {vdd}
-rrst rst rst_n 1k
-vcode0 c0 0 {bit0}
-rcode0 c0 code0 1k
-vcode1 c1 0 {bit1}
-rcode1 c1 code1 1k
-vcode2 c2 0 {bit2}
-rcode2 c2 code2 1k
-vcode3 c3 0 {bit3}
-rcode3 c3 code3 1k
+* trim register, released from reset, its code bits through the register's 1 kohm; tie cells, so
+* that the bits follow the supply while it is swept from 0 V
+xhi hi vdd 0 sg13g2_tiehi
+xlo lo vdd 0 sg13g2_tielo
+rrst hi rst_n 1k
+rcode0 {bit0} code0 1k
+rcode1 {bit1} code1 1k
+rcode2 {bit2} code2 1k
+rcode3 {bit3} code3 1k
 
 xdut vdd 0 vref rst_n code0 code1 code2 code3 waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
-
-* without a start on vref the first Newton steps drive the rhigh chains past their vmax
-.nodeset v(vref)=0.55
 """
 
 
-def kit_file(*parts):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise runlog.BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root, "ihp-sg13g2", *parts)
-    if not path.exists():
-        raise runlog.BenchError(f"{path}: not found")
-    return path
+def body(vdd, code, options):
+    bits = {f"bit{bit}": "hi" if (code >> bit) & 1 else "lo" for bit in range(4)}
+    return [*oppoint.includes(), f".option {options}" if options else "", DUT.format(vdd=vdd, **bits)]
 
 
-def includes():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise runlog.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    decoder = ROOT / "build" / "wt_decoder.sp"
-    if not decoder.is_file():
-        raise runlog.BenchError(f"{decoder}: not built, run make")
-    cells = kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    lines = [f".include {header}", f".include {netlist}"]
-    # the core comes from the netlist once it is a listed cell (its extracted layout)
-    if not re.search(r"^\.subckt\s+wt_core\s", Path(netlist).read_text(), re.I | re.M):
-        lines.append(f".include {ROOT / 'ip' / 'wt_core.sp'}")
-    lines += [f".include {ROOT / 'ip' / 'waver_trim.sp'}", f".include {decoder}", f".include {cells}"]
-    return lines
-
-
-def write_init(folder):
-    # the kit's compact models, loaded the way its own .spiceinit does
-    init = [f"osdi '{kit_file('libs.tech', 'ngspice', 'osdi', name)}'" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-
-def write_deck(folder, vdd, code, attempt, options, steps, downward):
-    bits = {f"bit{bit}": vdd if (code >> bit) & 1 else 0.0 for bit in range(4)}
+def write_deck(folder, vdd, code, attempt, options, downward, nodesets):
     sweep = f"dc temp {T_HOT} {T_COLD} {-T_STEP}" if downward else f"dc temp {T_COLD} {T_HOT} {T_STEP}"
     lines = [
         f"waver-trim temperature sweep of code {code}",
-        *includes(),
-        f".option {options}",
-        DUT.format(vdd=vdd, **bits),
+        *body(vdd, code, options),
+        *nodesets,
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        # a step of 0 turns the transient operating point off, which never converged here and took
-        # minutes to fail
-        f"optran {steps} 0 10n 0",
+        oppoint.START,
         "save v(vref)",
         sweep,
         f"wrdata sweep{code}.txt v(vref)",
@@ -152,10 +109,12 @@ simulate.cpu_s = 0.0
 def run_code(folder, vdd, code):
     """Sweep one code, through the retry sets until one converges; return the set's index."""
     result = folder / f"sweep{code}.txt"
-    for attempt, (options, steps, downward) in enumerate(RETRIES):
+    for attempt, (options, downward) in enumerate(RETRIES):
         result.unlink(missing_ok=True)
         try:
-            simulate(folder, write_deck(folder, vdd, code, attempt, options, steps, downward))
+            start = T_HOT if downward else T_COLD
+            values = oppoint.settle(folder, f"trim{code}_{attempt}", body(vdd, code, options), vdd, temp=start)
+            simulate(folder, write_deck(folder, vdd, code, attempt, options, downward, oppoint.nodeset_lines(values)))
             return attempt
         except runlog.BenchError as error:
             print(f"code {code}, retry set {attempt} failed: {error}", file=sys.stderr)
@@ -177,7 +136,7 @@ def main():
 
     folder = runlog.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    write_init(folder)
+    oppoint.write_init(folder)
     attempt = max(run_code(folder, vdd, code) for code in CODES)
 
     tc, cold, hot, at_ref = [], [], [], []
