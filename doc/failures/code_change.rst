@@ -192,3 +192,14 @@ Kick at sf, -10 C
 The crossings run (doc/crossings.rst) gave a kick of 2.39 mV from code 4 to 7 at sf, -10 C, 1.08 V on the extracted core, against 0.08 to 0.67 mV at the sign-off corners. VREF dipped 2.39 mV below its old value 17 ns after the edge and was back above it 0.1 us later. An operating point of the same deck at code 4 put the add units' outputs at adump, 53 mV below VREF (aout0 0.491 V, adump 0.489 V, VREF 0.544 V), so the three switches that close at that change charge the add units' output nodes out of vref. At slow NMOS and cold the replica of adump has its largest VGS, so this corner has the widest gap.
 
 A MIM capacitor of 30 by 30 um (about 1.35 pF, xcf in wt_out) now sits on vref beside the load. ``signoff sim build/crossings/crossings.toml codestep --corner sf_cold --samples 0`` (the configuration that ``make crossings`` writes) then gave a kick of 1.50 mV, and ``signoff sim signoff/waver_trim.toml codestep --corner C --samples 0`` gave 0.27, 0.83 and 0.35 mV at tt, slow and fast, all on the extracted core. The output time constant grows from 0.46 to about 0.8 us, so the settling after a code change grew to 3.00, 4.57 and 1.77 us (3.18 us at sf, -10 C), inside the 10 us of code_settle. PSRR at 100 kHz rose from 35.9 to 36.5 dB at tt and from 34.1 to 35.2 dB at slow (psrr bench, extracted).
+
+Second version
+--------------
+
+The 4-bit trim moves up to fifteen switch pairs at once (code 0 to 15). The code-change bench now starts from a power-up and changes the code from 8 to 0, 0 to 15, 15 to 8 and 8 to 15 with rst_n high.
+
+1. With the switches and dumps at 0.3u/0.13u, the schematic gave 2.07 mV at tt from 0 to 15. The kick comes within 5 ns of the edge, so it is the switches' channel and overlap charge. At 0.15u/0.13u, the smallest width, it gave 1.09, 0.34 and 1.90 mV at tt, slow and fast (``signoff sim`` on the schematic).
+2. On the first extraction of the new core the kick was 12.1 mV at tt. The code lines ran beside vref, sdump and the unit outputs for tens of microns (12.6 fF from the code lines to vref in all). They now stay on their own Metal2 tracks above the NMOS switches and never cross the PMOS region, which leaves 0.98 fF to vref, and the kick fell to 2.87 mV at tt, 0.67 mV at slow and 6.74 mV at fast on the extracted core.
+3. Longer dump replicas (0.3u/0.5u and 0.3u/1u) lift the dump nodes towards VREF, but moved the schematic's kick by under 0.1 mV.
+
+Copies of the extracted netlist with parts of its capacitance removed show what is left: without any coupling from the code lines the kick at tt is still 2.32 mV, and without the capacitance of the unit outputs (30 to 45 fF each, mostly their Metal2 tracks to the trunks) it is 0.77 mV. Dumped units sit at adump or sdump, 70 to 200 mV below VREF (op bench, adump_mv and sdump_mv), so each closing switch charges its output's routing out of vref. The row code_kick stays in the pending list. Shorter output routing (each unit output straight up to its switch pair) and dump nodes that follow VREF rather than a PMOS threshold are the next steps.

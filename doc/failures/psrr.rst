@@ -19,3 +19,16 @@ Each attempt was run with the psrr bench on the extracted core unless noted.
 4. The 1.35 pF output capacitor that came with the code-change kick (see Code change with rst_n high), which lowers the output pole. The extracted core gave 36.5 dB at tt, 35.2 dB at slow and 38.2 dB at fast, in the clean-clone CI run recorded in CPU time.
 
 The row is a stretch row and stays in the pending list with these figures. Reaching 40 dB at slow needs about 5 dB more, which none of these attempts came near.
+
+Second version
+--------------
+
+The trim branch takes the 48 add-chain gates off pg, which the review of the drawn core had taken for the cause of the loss. On the schematic the supply rejection fell instead, from 42.2 dB (first version, tt) to 35.9 dB at tt, 34.2 dB at slow and 36.7 dB at fast. With the second version's core and an empty wt_tca it is 35.9 dB at tt, so the trim units are not the cause. The first version's gates tied pg to the supply through their gate capacitance (about 25 pF), which kept the PMOS mirror's gate drive still at 100 kHz. The extracted core gives 32.1 dB at tt.
+
+Attempts on the schematic at tt (psrr bench):
+
+5. A MIM capacitor of about 2 pF from pg to vdd: 37.0 dB. Start-up at tt still settled in 31 us.
+6. The same and 2 pF from pc to vdd: 37.7 dB.
+7. 2 pF from pc to vdd alone: 36.5 dB.
+
+None of them reaches 40 dB, and a 25 pF capacitor would cost about 0.02 mm² and the start-up time, so none was kept. The stretch row stays in the pending list.

@@ -488,3 +488,10 @@ In a running core the injector currents and the start-up supply current were tak
      - 3.99
 
 The start-up supply current is that of the sense copy, which carries the sink current once the core runs, plus up to 66 nA of gate current in the sink at 1.32 V. It is 2 to 6 % of the supply current of the reference.
+
+Fall at power-up, second version
+--------------------------------
+
+With the trim gates off pg the start-up settles in 24 to 36 us (startup bench, schematic, every corner at -10 and 90 C, 1.08 V and the corner's supply). VREF still rises to about 0.33 V, falls and rises again: the largest fall below its running peak after it passes 0.1 V is 57 mV at tt, -10 C and 40 mV at tt, -10 C, 1.08 V, against the own row's 5 mV. The injectors let go when the sensed copy of I1 exceeds the sink, before the core carries its final current, and the core then restarts from a lower point.
+
+One attempt was made: a stronger sense sink, so that the injectors hold on longer. With 14 units in the sink instead of 20 the fall grew to 64 mV, and with 10 or 7 units the injectors never let go and VREF stayed at 0.47 or 0.54 V. The row startup_fall stays in the pending list.
