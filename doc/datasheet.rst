@@ -5,7 +5,7 @@ waver-trim is a 0.55 V bandgap reference for IHP SG13G2 that runs from 1.08 to 1
 
     VREF = R1/(R1 + R2)·(VE + I4·R2)
 
-A 3-bit code k adds k − 4 equal PTAT steps of I1/16 at the output, which turns the slope of VREF, so that the temperature coefficient of each die can be trimmed. The IP holds no register and no clock. The chip's trim register holds the code, and a combinational decoder maps it to the seven switch gates of the trim array.
+A 4-bit code k adds k − 8 equal PTAT steps of about I1/64 at the output, which turns the slope of VREF, so that the temperature coefficient of each die can be trimmed. The steps come from a trim branch of their own: a unit on ng, cascoded on nc, feeds a PMOS diode (rail pt), and a unit on pt, cascoded on pc, feeds an NMOS diode (rail nt). Seven add units on pt and eight subtract units on nt are each steered between vref and a dump node. No gate of the trim array sits on pg. The IP holds no register and no clock. The chip's trim register holds the code, and a combinational decoder maps it to the fifteen switch gates.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -21,13 +21,13 @@ A 3-bit code k adds k − 4 equal PTAT steps of I1/16 at the output, which turns
    * - wt_out
      - 2·I1 into vref, R2 from ve to vref, R1 from vref to vss, 1.35 pF of MIM on vref
    * - wt_tca
-     - three add units (PMOS chains on pg) and four subtract units (NMOS chains on ng), each steered between vref and a dump node held near VREF
+     - trim branch (feeds of I1/4 on ng and pt, diodes pt and nt), seven add units of four PMOS in series on pt under cascodes on pc, eight subtract units of four NMOS in series on nt, each steered by a 0.15u switch pair between vref and a dump node held by a replica; a dpantenna on every code line
    * - wt_startup
      - two injectors that pull ng up and pg down while the core carries no current, turned off by a copy of the core current
    * - wt_decoder
-     - code to switch gates, code 4 while rst_n is low, sg13g2 standard cells
+     - code to switch gates in thermometer order, code 8 while rst_n is low, unknown outputs for an unknown code, sg13g2 standard cells
 
-The core (wt_core) contains wt_ptat, wt_bias, wt_ctat, wt_out and wt_tca, and is drawn with common-centroid mirrors and interdigitated resistors. Its area is 0.119 mm² (the figure wt_core.area_um2 of ``signoff run signoff/wt_core.toml``). wt_startup and the decoder are placed beside it.
+The core (wt_core) contains wt_ptat, wt_bias, wt_ctat, wt_out and wt_tca, and is drawn with common-centroid mirror arrays with dummies and interdigitated resistors. wt_startup and the decoder are placed beside it.
 
 Pins
 ----
@@ -46,13 +46,46 @@ Pins
      - also the substrate
    * - vref
      - output
-     - 0.55 V at code 4, output resistance about 220 kohm, for a high-impedance load up to 2 pF
+     - 0.55 V at code 8, for a gate or buffer input up to 2 pF and at most 1 nA (see Load)
    * - rst_n
      - input
-     - active low, forces code 4 whatever code holds, while the chip's trim register is not yet valid
-   * - code[2:0]
+     - active low, forces code 8, the untrimmed state, whatever code holds, while the chip's trim register is not yet valid
+   * - code[3:0]
      - input
-     - trim code k, 0 to 7, held static by the chip's trim register
+     - trim code k, 0 to 15, held static by the chip's trim register
+
+Trim code
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code k
+     - Steps
+     - sub[7:0]
+     - add_n[6:0]
+   * - 0
+     - −8
+     - 11111111
+     - 1111111
+   * - 1 to 7
+     - k − 8
+     - the 8 − k lowest bits set
+     - 1111111
+   * - 8 (and rst_n low)
+     - 0
+     - 00000000
+     - 1111111
+   * - 9 to 14
+     - k − 8
+     - 00000000
+     - the k − 8 lowest bits cleared
+   * - 15
+     - +7
+     - 00000000
+     - 0000000
+
+An unknown code bit with rst_n high gives unknown switch gates, and the model gives no code's value.
 
 Operating conditions
 --------------------
@@ -76,7 +109,7 @@ Operating conditions
      -
      - 2
      - pF
-   * - DC load current out of vref, for less than 0.25 mV of error
+   * - DC load current out of vref, for less than 0.3 mV of error at slow
      -
      - 1
      - nA
@@ -84,7 +117,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below except the output resistance (see Application notes) comes from one ``bash .ci/run`` on a clean clone of the commit that merged the model (10c40be), which ran ``signoff run signoff/waver_trim.toml`` and ended SIGNOFF PASS (run folders under build/signoff/waver_trim). Each transistor figure simulates the whole reference with the drawn core as extracted and wt_startup and the decoder as schematic. The corners are tt (1.2 V, 27 C), slow (ss, res, cap and hbt wcs, 1.08 V, −10 C) and fast (ff, bcs, 1.32 V, 90 C), and a row at −10 or 90 C keeps the corner's process and supply. Figures are for the nominal sample unless mismatch samples are named.
+Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21bf739 with an empty HOME, which ran ``signoff run signoff/waver_trim.toml`` (run folders under build/signoff/waver_trim). Each transistor figure simulates the whole reference with the drawn core as extracted (Magic's netlist with selft=0 on the npn13G2), and with wt_startup and the decoder as schematic. The corners are tt (1.2 V, 27 C), slow (ss, res, cap and hbt wcs, 1.08 V, −10 C) and fast (ff, bcs, 1.32 V, 90 C), and a row at −10 or 90 C keeps the corner's process and supply. Figures are for the nominal sample unless mismatch samples are named.
 
 .. list-table::
    :header-rows: 1
@@ -97,182 +130,245 @@ Every figure below except the output resistance (see Application notes) comes fr
      - Unit
      - Bench
    * - VREF
-     - code 4, tt
+     - code 8, tt
      -
-     - 0.5455
+     - 0.5473
      -
      - V
      - op
    * - VREF
-     - code 4, every corner at −10 and 90 C
-     - 0.5448
+     - code 8, every corner at −10 and 90 C
+     - 0.5457
      -
-     - 0.5463
+     - 0.5510
      - V
      - op
    * - VREF, 40 mismatch samples
-     - code 4, slow, 1.08 V, −10 C
-     - 0.5374
+     - code 8, slow, 1.08 V, −10 C
+     - 0.5405
      -
-     - 0.5494
+     - 0.5519
      - V
      - startup
    * - TC after the two-temperature trim
      - nominal sample, tt, slow, fast
-     -
-     - 6.23
-     - 10.45
+     - 3.99
+     - 6.34
+     - 7.43
      - ppm/C
      - trim
    * - TC after the two-temperature trim, 40 mismatch samples
-     - slow, 1.08 V, and tt (80 samples)
-     - 3.99
+     - slow, 1.08 V
+     - 5.93
      -
-     - 18.10
+     - 10.12
      - ppm/C
      - trim
-   * - trim yield at 50 ppm/C
-     - 40 samples, slow, 1.08 V
+   * - TC after the two-temperature trim, 40 mismatch samples
+     - tt
+     - 3.87
      -
-     - 40 of 40
-     -
-     -
+     - 8.63
+     - ppm/C
      - trim
-   * - trim step at 27 C, add
-     - every corner and sample
-     - 6.31
+   * - TC lost by the two-temperature pick against the best code
+     - 40 samples each at slow, 1.08 V and tt
      -
-     - 6.66
-     - mV
+     -
+     - 1.88
+     - ppm/C
      - trim
-   * - trim step at 27 C, subtract
+   * - TC of the untrimmed code 8
+     - nominal sample, slow, tt, fast
+     - 12.7
+     - 17.3
+     - 43.2
+     - ppm/C
+     - trim
+   * - residual after an ideal slope trim (box TC of VREF less its line through −10 and 90 C)
+     - nominal sample, tt, slow, fast
+     - 4.38
+     - 4.38
+     - 6.12
+     - ppm/C
+     - trim
+   * - trim step at 27 C
      - every corner and sample
-     - 5.76
-     -
-     - 6.51
+     - 1.36
+     - 1.60
+     - 1.81
      - mV
      - trim
    * - line regulation, 1.08 to 1.32 V
-     - codes 0, 4 and 7, 27 C, every corner
+     - codes 0, 8 and 15, 27 C, every corner
      -
      -
-     - 377
+     - 564
      - ppm/V
      - line
    * - line regulation, 1.08 to 1.32 V
-     - codes 0, 4 and 7, −10 and 90 C, every corner
+     - codes 0, 8 and 15, −10 and 90 C, every corner
      -
      -
-     - 1031
+     - 1291
      - ppm/V
      - line
    * - supply current
-     - code 4, tt
+     - code 8, tt
      -
-     - 4.14
+     - 3.86
      -
      - uA
      - op
    * - supply current
-     - code 4, fast, 90 C
+     - code 8, fast, 90 C
      -
      -
-     - 7.48
+     - 7.09
      - uA
      - op
    * - PSRR at 100 kHz
      - 2 pF load, every corner
-     - 35.2
-     -
-     - 38.2
+     - 30.1
+     - 31.5
+     - 33.0
      - dB
      - psrr
+   * - output resistance at 1 Hz
+     - code 8, fast, tt, slow
+     - 141
+     - 219
+     - 302
+     - kohm
+     - psrr
+   * - output noise, 0.1 to 10 Hz, from .noise
+     - code 8, every corner
+     - 33.4
+     - 35.0
+     - 37.5
+     - uVrms
+     - psrr
+   * - output noise, 10 Hz to 1 MHz, from .noise
+     - code 8, every corner
+     - 144
+     - 146
+     - 148
+     - uVrms
+     - psrr
    * - start-up settling to 1 %
-     - 10 us ramp to 1.08 V, −10 and 90 C, every corner
+     - 10 us ramp to 1.08 V and to the corner's supply, −10 and 90 C, every corner
      -
      -
-     - 83.2
+     - 37.4
      - us
+     - startup
+   * - start-up settling to 0.1 %
+     - as above
+     -
+     -
+     - 42.5
+     - us
+     - startup
+   * - fall of VREF below its running peak at power-up, after 0.1 V
+     - as above
+     -
+     -
+     - 53.9
+     - mV
      - startup
    * - start-up overshoot
-     - 10 us ramp to the corner's supply, −10 and 90 C
+     - as above
      -
-     - 0
      -
+     - 1.55
      - %
      - startup
-   * - settling after a code change to 0.1 %
-     - codes 4, 0, 4, 7, 4, 2 pF, every corner
-     - 1.77
+   * * - recovery to 1 % after 10 us at 0.6 V
+     - every corner, −10 and 90 C
      -
-     - 4.57
+     -
+     - 5.72
+     - us
+     - startup
+   * - settling after a code change to 0.1 %
+     - codes 8, 0, 15, 8, 15, 2 pF, every corner
+     - 1.32
+     -
+     - 4.65
      - us
      - codestep
-   * - kick of a code change
-     - codes 4, 0, 4, 7, 4, 2 pF, every corner
+   * - kick of a code change beyond the old and new values
+     - as above
+     - 0.67
      -
-     -
-     - 0.83
+     - 6.74
      - mV
      - codestep
-   * - output resistance
-     - code 4, tt, 27 C
-     -
-     - 219
-     -
-     - kohm
-     - see application notes
    * - phase margin of the follower loop
-     - code 4, every corner
-     - 76.7
+     - code 8, every corner
+     - 90.1
      -
      -
      - deg
      - stability
    * - model against transistors
-     - eight codes, −10, 27 and 90 C, 0, 1.08 and 1.32 V
+     - sixteen codes, −10, 27 and 90 C, 0, 1.08 and 1.32 V
      -
      -
-     - 0.22
+     - 0.106
+     - mV
+     - model
+   * - model against transistors at low supply
+     - code 8, 0.3 to 1.08 V, −10, 27 and 90 C
+     -
+     -
+     - 7.46
      - mV
      - model
    * - decoder timing slack, setup and hold
      - 50 MHz virtual clock, slow and fast Liberty, 5 % derate
-     - 1.17
+     - 1.18
      -
      -
      - ns
      - flow
 
-PSRR is a stretch goal of 40 dB at 100 kHz, which is not met. The crossings of the ranges outside the three corners are in doc/crossings.rst, where line regulation at ss with res bcs, 1.08 V, 90 C reaches 1841 ppm/V, above the 1500 ppm/V that the other rows keep.
+Three figures miss a budget of the design and are in the pending list: the code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV), the fall at power-up (53.9 mV against 5 mV) and PSRR (a stretch goal of 40 dB). Line regulation at fast, 90 C and code 15 (1291 ppm/V) stays under the 1500 ppm/V of the rows but over the design's own budget of 1000 ppm/V.
+
+The drawn core measures 0.0525 mm² (the figure wt_core.area_um2 of ``signoff run signoff/wt_core.toml``). Its gate line pg carries 150 fF of extracted wiring and the gates of ten 8u/10u PMOS units of the core (the first version had 58); the full oxide capacitance of those gates is 14.0 pF (``make netcap``), an upper bound of their gate capacitance in operation.
 
 Trim procedure
 --------------
 
-The code is chosen once per die with the two-temperature method of the published design (Section IV.D of A CMOS Bandgap Reference Circuit with a Temperature Coefficient Adjustment Block).
+The code is chosen once per die with the two-temperature method of the published design (Section IV.D of A CMOS Bandgap Reference Circuit with a Temperature Coefficient Adjustment Block), at the supply at which the part will run. The figures above were picked at 1.08 V at slow and at the corner's own supply elsewhere.
 
-1. Hold rst_n high and measure VREF at −10 C for each of the eight codes.
+1. Hold rst_n high and measure VREF at −10 C for each of the sixteen codes.
 2. Measure VREF at 90 C for the same codes.
 3. Keep the code with the smallest difference between the two readings, and store it in the chip's trim memory.
 
-The trim bench runs the same choice on the transistors and also sweeps every code over the whole range, so that the chosen code can be compared with the best one. Each code moves VREF by one step at 27 C (6.31 to 6.66 mV for an add step and 5.76 to 6.51 mV for a subtract step over the corners and samples of the run above), so the code also shifts VREF from its code-4 value.
+The trim bench runs the same choice on the transistors and also sweeps every code over the whole range, so that the chosen code can be compared with the best one. It repeats the pick with reading errors drawn uniformly within ±A on each of the 32 readings (1000 draws from a fixed seed) and reports the worst TC picked. Over the 80 samples of the run above the worst TC after trim was 14.2 ppm/C for A = 0.1 mV, 19.0 ppm/C for 0.2 mV and 30.7 ppm/C for 0.5 mV. A tester reading VREF to ±0.5 mV at both temperatures therefore keeps the specification's 50 ppm/C, and ±0.1 mV keeps the trimmed TC near the simulated one. Each code moves VREF by one step at 27 C (1.36 to 1.81 mV over the corners and samples), so the code also shifts VREF from its code-8 value.
 
 Power-up
 --------
 
-The start-up acts at DC, so any supply ramp and any operating point start the core. After a 10 us ramp of vdd to 1.08 V, VREF rises without overshoot and is within 1 % of its final value after at most 83.2 us (slow, −10 C). A chip must treat VREF as invalid for 100 us after vdd reaches 1.08 V. Below about 0.8 V of supply VREF falls away (see VREF against supply below), so a supply dip below the range also makes VREF invalid until it has settled again.
+The start-up acts at DC, so any supply ramp and any operating point start the core. After a 10 us ramp of vdd, VREF is within 1 % of its final value after at most 37.4 us and within 0.1 % after at most 42.5 us. VREF rises to about 0.3 V, falls by up to 54 mV when the start-up lets go, and rises again, so a comparator on VREF needs hysteresis or a delay. A chip should treat VREF as invalid for 50 us after vdd reaches 1.08 V. After a brown-out to 0.6 V for 10 us, VREF is back within 1 % at most 5.7 us after the supply returns, with at most 11.1 % of overshoot.
 
 Code change
 -----------
 
-The code may change while rst_n is high. The switches of the steered units move charge onto vref, and VREF settles to within 0.1 % of its new value in at most 4.57 us (slow), with a kick outside the span of its old and new values of at most 0.83 mV at the three corners and 1.50 mV at sf, −10 C (doc/crossings.rst), with a 2 pF load. A code change while the reference is in use moves an ADC conversion by the kick, so the trim is best written before the reference is used, or the ADC waits out the settling time.
+The code may change while rst_n is high. The switches of the steered units move charge onto vref, and VREF settles to within 0.1 % of its new value in at most 4.65 us (slow). The kick outside the span of its old and new values is 0.67 mV at slow, 2.87 mV at tt and 6.74 mV at fast on the drawn core, with a 2 pF load. A code change while the reference is in use moves an ADC conversion by the kick, so the trim is best written before the reference is used, or the ADC waits out the settling time.
 
-Application notes
------------------
+Load
+----
 
-VREF is a high-impedance node, about 220 kohm at 27 C (a copy of the trim bench's code-4 deck at tt with 0 to 10 nA forced into vref moved VREF by 1.10 mV per 5 nA, extracted core). It must drive only a gate or the input of a buffer. Every nanoampere drawn from vref lowers VREF by about 0.22 mV, so leakage of the load must stay far below that, and a resistive load needs a buffer. The 1.35 pF MIM capacitor inside wt_out and up to 2 pF outside set the output pole near 220 kHz, which filters supply noise and the charge of code changes. A larger load only slows the settling.
+VREF is a high-impedance node: its output resistance is 141 kohm at fast, 219 kohm at tt and 302 kohm at slow (psrr bench, 1 Hz). It must drive only a gate or the input of a buffer. Every nanoampere drawn from vref lowers VREF by 0.14 to 0.30 mV, so the load's leakage must stay under 1 nA, and a resistive or switched load (a sampling capacitor of an ADC) needs a buffer: a 1 pF capacitor switched onto VREF every microsecond draws about 0.5 uA and would pull VREF down by over 100 mV. The 1.35 pF MIM capacitor inside wt_out and up to 2 pF outside set the output pole near 220 kHz at tt, which filters supply noise and the charge of code changes. A larger load only slows the settling.
 
-rst_n should be held low while the trim memory is loaded. The decoder then gives code 4, the untrimmed state, whatever the code inputs hold, including unknown values.
+rst_n should be held low while the trim memory is loaded. The decoder then gives code 8, the untrimmed state, whatever the code inputs hold, including unknown values.
+
+Noise
+-----
+
+The output noise is computed by ngspice's .noise on the extracted core at code 8, into the 2 pF load, and integrated over 0.1 to 10 Hz and 10 Hz to 1 MHz (psrr bench). It is 33 to 38 uVrms in the low band and 144 to 148 uVrms in the wide band over the corners. The kit's rhigh makes thermal and flicker noise in .noise. Most of the low-band noise is flicker noise of the PTAT PMOS mirror.
 
 The npn13G2 at 90 C
 -------------------
@@ -282,7 +378,7 @@ The kit's npn13G2 card is fitted for VBE from 0.65 to 0.96 V at 27 C. At 90 C th
 Real-number model
 -----------------
 
-model/waver_trim_model.sv gives VREF against vdd, temperature, rst_n and code for chip simulations. It solves the loaded node equations of VE and VR with parameters measured on single blocks at a corner, uses wt_decoder for the switch gates, and shows no valid reference without a supply. It agrees with the transistors within 0.22 mV over eight codes, −10, 27 and 90 C and 0, 1.08 and 1.32 V at tt, slow and fast (model bench). Its ports, parameters and records are described in doc/model.rst.
+model/waver_trim_model.sv gives VREF against vdd, temperature, rst_n and code for chip simulations. It solves the loaded node equations of VE and VR with parameters measured on single blocks at a corner, follows each branch's compliance below the working supply, uses wt_decoder for the switch gates, and never gives VREF above vdd. Its valid range is the fitted one, 0 to 1.32 V and −10 to 90 C; outside it, and for an unknown code or rst_n, it warns and gives −1 V, which is no code's value. It agrees with the transistors within 0.106 mV over sixteen codes at −10, 27 and 90 C and 1.08 and 1.32 V, and within 7.46 mV at code 8 from 0.3 to 1.08 V (model bench, extracted core). Its ports, parameters and records are described in doc/model.rst.
 
 Changes from the published design
 ---------------------------------
@@ -299,34 +395,38 @@ The topology is that of A CMOS Bandgap Reference Circuit with a Temperature Coef
    * - Sizes from hand analysis of the loaded node equations, then simulation over corners and mismatch, in place of a genetic algorithm
      - R2 draws 28 % of the CTAT branch current at 27 C and 46 % at −10 C, so the equations must be solved loaded, and the corners and mismatch set the sizes, not the typical case alone.
    * - MN1 closed as a diode through a source follower, with 1.35 pF of MIM at the follower's gate
-     - MN1's gate is too low for a cascode otherwise. The follower forms a local loop, compensated to more than 60 degrees of phase margin on the extracted core.
+     - MN1's gate is too low for a cascode otherwise. The follower forms a local loop, compensated to 90 degrees of phase margin or more on the extracted core.
    * - A second cascode on MN2 (nc2), and cascodes on every PMOS mirror
      - Line regulation at 90 C and at fast, and the drain room of MN2 at 90 C.
-   * - Trim units steered between vref and a dump node held near VREF, in place of switched-off units
-     - A unit's current source never stops, so a code change kicks VREF by at most a few millivolts instead of tens, and settles in microseconds.
-   * - Step of I1/16, set by the project's own Monte Carlo
-     - The range of eight codes covers the slope spread of the slow corner's mismatch with three sigma.
-   * - A combinational decoder with rst_n forcing code 4, and no register in the IP
-     - A clocked register would draw 9 to 13 uA from a free-running clock, above the 8 uA limit.
+   * - A 4-bit TCA of fifteen units of about I1/64 on a trim branch of its own, fed from ng and cascoded, in place of units mirrored from the core's gate lines
+     - The first version's 48 add-chain gates on pg set its start-up time (83 us) and limited its range to a step of about 38 ppm/C. The branch puts no gate on pg, the start-up settles in under 40 us, and one step moves the slope by about 5 uV/K.
+   * - Trim units steered between vref and a dump node held by a replica, in place of switched-off units
+     - A unit's current source never stops, so a code change kicks VREF by millivolts instead of tens and settles in microseconds.
+   * - Step of I1/64, set by the project's own Monte Carlo (doc/trim_step.rst)
+     - The step of the plan. The Monte Carlo shows that sixteen codes hold the untrimmed slope of every sample at slow with two steps to spare, at tt with 1.7 below code 0's end, and at fast only once the untrimmed slope is re-centred, which is in the pending list.
+   * - A combinational decoder with rst_n forcing code 8, unknown outputs for an unknown code, and no register in the IP
+     - A clocked register would draw 9 to 13 uA from a free-running clock, above the 8 uA limit, and a default code would hide an unknown trim input in simulation.
    * - A start-up of two parts that sense a copy of the core current and act at DC, without the published design's capacitors
      - Any supply ramp and any operating point start the core, and the injectors are off once it runs. The published start-up took up to 0.77 s.
    * - Every device no longer than 10 um, longer ones as series stacks
      - The kit's MOS models are fitted up to 10 um.
-   * - 1.35 pF of MIM on vref
-     - It keeps the kick of a code change under 2 mV at sf, −10 C with a 2 pF load.
+   * - 1.35 pF of MIM on vref, switches of the smallest width (0.15u/0.13u)
+     - The switches' charge reaches vref at each code change.
+   * - A dpantenna on every code line beside its switch gates
+     - The code lines reach the 0.15u gates through long metal, beyond the kit's antenna ratio. The dantenna's model stops ngspice's DC sweeps (design failure note Antenna diode).
 
 Curves
 ------
 
-Each curve is drawn by doc/plots.py (``make plots``) from fresh runs of the sign-off benches with the extracted core, wt_startup and the decoder as schematic, nominal sample unless noted.
+Each curve is drawn by doc/plots.py (``make plots``) from fresh runs of the sign-off benches with the extracted core, wt_startup and the decoder as schematic, nominal sample unless noted. The trim histogram was drawn from the samples of the clean-clone run named above (``python3 doc/plots.py build/signoff/waver_trim``).
 
 .. figure:: vref_temperature.png
 
-   VREF against temperature for the eight codes, tt, 1.2 V (trim bench).
+   VREF against temperature for the sixteen codes, tt, 1.2 V (trim bench).
 
 .. figure:: vref_supply.png
 
-   VREF against supply at codes 0, 4 and 7, tt, 27 C (line bench). The working range is shaded.
+   VREF against supply at codes 0, 8 and 15, tt, 27 C (line bench). The working range is shaded.
 
 .. figure:: startup.png
 

@@ -45,14 +45,15 @@ def vref_temperature():
     sim("trim", "tt")
     run = folder("trim", "tt")
     figure, axes = plt.subplots(figsize=SIZE)
-    for code in range(8):
+    colours = plt.cm.viridis(np.linspace(0, 1, 16))
+    for code in range(16):
         temp, vref = read_wrdata(run / f"sweep{code}.txt").vector("v(vref)")
         order = np.argsort(temp)
-        axes.plot(temp[order], vref[order] * 1e3, label=f"{code}")
+        axes.plot(temp[order], vref[order] * 1e3, color=colours[code], label=f"{code}")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
     axes.set_title("VREF against temperature, tt, 1.2 V", fontsize=10)
-    axes.legend(title="code", fontsize=7, title_fontsize=7, ncol=2)
+    axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=4)
     axes.grid(alpha=0.3)
     save(figure, "vref_temperature.png")
 
@@ -61,7 +62,7 @@ def vref_supply():
     sim("line", "tt")
     data = read_wrdata(folder("line", "tt_temp_27") / "line.txt")
     figure, axes = plt.subplots(figsize=SIZE)
-    for code in (0, 4, 7):
+    for code in (0, 8, 15):
         vdd, vref = data.vector(f"v(vref{code})")
         axes.plot(vdd, vref * 1e3, label=f"{code}")
     axes.axvspan(1.08, 1.32, color="0.9")
@@ -78,7 +79,8 @@ def startup():
     figure, axes = plt.subplots(figsize=SIZE)
     for temp in (-10, 90):
         time, vref = read_wrdata(folder("startup", f"slow_temp_{temp}") / "startup.txt").vector("v(vref)")
-        axes.plot(time * 1e6, vref * 1e3, label=f"{temp} C")
+        shown = time <= 100e-6
+        axes.plot(time[shown] * 1e6, vref[shown] * 1e3, label=f"{temp} C")
     axes.set_xlabel("time after the start of the 10 us ramp (us)")
     axes.set_ylabel("VREF (mV)")
     axes.set_title("Start-up, slow, ramp to 1.08 V", fontsize=10)
@@ -87,9 +89,12 @@ def startup():
     save(figure, "startup.png")
 
 
-def trim_yield():
-    sim("trim", "slow", samples=40)
-    runs = sorted((RUNS / "waver_trim.sim.trim" / "spec" / "trim").glob("slow_vdd_1.08_sample_*"))
+def trim_yield(run_folder=None):
+    # the samples of a whole sign-off run when its folder is given, else a run of their own
+    if run_folder is None:
+        sim("trim", "slow", samples=40)
+        run_folder = RUNS / "waver_trim.sim.trim"
+    runs = sorted((Path(run_folder) / "spec" / "trim").glob("slow_vdd_1.08_sample_*"))
     if len(runs) != 40:
         sys.exit(f"{len(runs)} slow trim samples, 40 expected")
     tc = []
@@ -111,4 +116,4 @@ if __name__ == "__main__":
     vref_temperature()
     vref_supply()
     startup()
-    trim_yield()
+    trim_yield(sys.argv[1] if len(sys.argv) > 1 else None)
