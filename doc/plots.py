@@ -22,9 +22,10 @@ SIZE = (5.0, 3.4)
 
 def sim(bench, corner, samples=0):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples)]
+    # a missed row also ends signoff sim with an error, so only a missing record stops the curve
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        sys.exit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+        print(f"{' '.join(command)} ended with {result.returncode}; its records are drawn as they are", file=sys.stderr)
 
 
 def folder(bench, name):
