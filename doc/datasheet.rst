@@ -157,7 +157,7 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
      - 7.43
      - ppm/C
      - trim
-   * - TC after the two-temperature trim, 40 mismatch samples
+   * - TC after the two-temperature trim, 38 of 40 mismatch samples (22 and 38 were still in their retry sets when the run was stopped)
      - slow, 1.08 V
      - 5.93
      -
@@ -346,7 +346,7 @@ The code is chosen once per die with the two-temperature method of the published
 2. Measure VREF at 90 C for the same codes.
 3. Keep the code with the smallest difference between the two readings, and store it in the chip's trim memory.
 
-The trim bench runs the same choice on the transistors and also sweeps every code over the whole range, so that the chosen code can be compared with the best one. It repeats the pick with reading errors drawn uniformly within ±A on each of the 32 readings (1000 draws from a fixed seed) and reports the worst TC picked. Over the 80 samples of the run above the worst TC after trim was 14.2 ppm/C for A = 0.1 mV, 19.0 ppm/C for 0.2 mV and 30.7 ppm/C for 0.5 mV. A tester reading VREF to ±0.5 mV at both temperatures therefore keeps the specification's 50 ppm/C, and ±0.1 mV keeps the trimmed TC near the simulated one. Each code moves VREF by one step at 27 C (1.36 to 1.81 mV over the corners and samples), so the code also shifts VREF from its code-8 value.
+The trim bench runs the same choice on the transistors and also sweeps every code over the whole range, so that the chosen code can be compared with the best one. It repeats the pick with reading errors drawn uniformly within ±A on each of the 32 readings (1000 draws from a fixed seed) and reports the worst TC picked. Over the 78 finished samples of the run above the worst TC after trim was 14.2 ppm/C for A = 0.1 mV, 19.0 ppm/C for 0.2 mV and 30.7 ppm/C for 0.5 mV. A tester reading VREF to ±0.5 mV at both temperatures therefore keeps the specification's 50 ppm/C, and ±0.1 mV keeps the trimmed TC near the simulated one. Each code moves VREF by one step at 27 C (1.36 to 1.81 mV over the corners and samples), so the code also shifts VREF from its code-8 value.
 
 Power-up
 --------

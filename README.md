@@ -27,27 +27,27 @@ The core, wt_core, contains wt_ptat, wt_bias, wt_ctat, wt_out and wt_tca. The to
 
 ## Results
 
-Every bench of the whole reference runs with the drawn core as extracted (Magic's netlist with selft=0 on the npn13G2), and with wt_startup and the decoder as schematics with estimated wire loads. The figures below come from one `bash .ci/run` on a clean clone of 10c40be with an empty HOME, which ended with SIGNOFF PASS for both wt_core and waver_trim (`signoff run`, build/signoff/NAME/report.json and spec/table.md). Where a row covers several corners, the worst value is given with its corner. The datasheet, doc/datasheet.rst, gives the same run in full.
+Every bench of the whole reference runs with the drawn core as extracted (Magic's netlist with selft=0 on the npn13G2), and with wt_startup and the decoder as schematics with estimated wire loads. The figures below come from one `bash .ci/run` on a clean clone of 21bf739 with an empty HOME (`signoff run`, build/signoff/NAME/report.json and the run folders), which was stopped in its trim bench's second, duplicated set of slow samples after every other bench had given its figures; the rows that set was for were then split by corner so that they share samples with the locked rows. Where a row covers several corners, the worst value is given with its corner. The datasheet, doc/datasheet.rst, gives the same run in full.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| VREF of the drawn core alone, code 4 (wt_core.toml) | 0.50 to 0.60 V | met, DRC and LVS clean | tt, slow, fast |
-| VREF at code 4, 1.2 V, 27 C | 0.50 to 0.60 V | 0.5455 V | tt |
-| TC after trim, nominal sample | at most 50 ppm/C | 10.45 ppm/C | slow |
-| TC after trim at most 50 ppm/C, 40 mismatch samples, 1.08 V | at least 36 of 40 | 40 of 40 | slow |
+| VREF of the drawn core alone, code 8 (wt_core.toml) | 0.50 to 0.60 V | met, DRC and LVS clean, SIGNOFF PASS | tt, slow, fast |
+| VREF at code 8, 1.2 V, 27 C | 0.50 to 0.60 V | 0.5473 V | tt |
+| TC after trim, nominal sample | at most 50 ppm/C | 7.43 ppm/C | slow |
+| TC after trim at most 50 ppm/C, 40 mismatch samples, 1.08 V | at least 36 of 40 | 38 of the 40 samples finished, all of them (5.93 to 10.12 ppm/C); samples 22 and 38 were still in their retry sets when the run was stopped | slow |
 | start-up, 40 mismatch samples, 1.08 V, -10 C | every sample | 40 of 40 | slow |
-| VREF, 40 mismatch samples, code 4, 1.08 V, -10 C | 0.5225 to 0.5775 V | 0.5374 to 0.5494 V | slow |
-| line regulation, 1.08 to 1.32 V, 27 C, codes 0, 4 and 7 | at most 1500 ppm/V | 377 ppm/V | fast |
-| supply current, 1.2 V, 27 C | at most 8 uA | 4.14 uA | tt |
-| settling after a 10 us ramp to 1.08 V, -10 and 90 C | at most 100 us | 83.2 us | slow, -10 C |
-| phase margin of the follower loop | at least 45 degrees (own row 60) | 76.7 degrees | tt |
-| model against transistors, eight codes, -10, 27 and 90 C, 0, 1.08 and 1.32 V | at most 2 mV | 0.22 mV | fast |
+| VREF, 40 mismatch samples, code 8, 1.08 V, -10 C | 0.5225 to 0.5775 V | 0.5405 to 0.5519 V | slow |
+| line regulation, 1.08 to 1.32 V, 27 C, codes 0, 8 and 15 | at most 1500 ppm/V | 564 ppm/V | slow |
+| supply current, 1.2 V, 27 C | at most 8 uA | 3.86 uA | tt |
+| settling after a 10 us ramp, -10 and 90 C | at most 100 us | 37.4 us | slow, 90 C |
+| phase margin of the follower loop | at least 45 degrees (own row 60) | 90.1 degrees | tt |
+| model against transistors, sixteen codes, -10, 27 and 90 C | at most 2 mV | 0.106 mV | fast |
 | decoder bench and reset test in Icarus | no failure, no unknown output | 0 and 0 | |
-| decoder routed, setup and hold slack at slow and fast with 5 % derate | no violation, slack at least 0 | 0, 3.26 ns, 1.17 ns | |
-| TC after trim at most 30 ppm/C, 40 samples (stretch) | at least 36 of 40 | 40 of 40 | tt |
-| PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 35.2 dB, not met | slow |
+| decoder routed, setup and hold slack at slow and fast with 5 % derate | no violation, slack at least 0 | 0, 2.95 ns, 1.18 ns | |
+| TC after trim at most 30 ppm/C, 40 samples (stretch) | at least 36 of 40 | 40 of 40 (3.87 to 8.63 ppm/C) | tt |
+| PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 30.1 dB, not met | slow |
 
-The own rows (cascode margins, line regulation at -10 and 90 C, overshoot at power-up, code-change kick and settling) are met in the same run, and the three planted faults of waver_trim and the layout fault of wt_core are caught. The run took 9.3 minutes and 49 CPU minutes on 8 cores (doc/cpu_time.rst). Rows not met are listed in signoff/pending with their reasons: the PSRR stretch row and the crossing at ss with res bcs, 1.08 V, 90 C (doc/crossings.rst).
+The own rows of the second version are met in the same run (trim branch drain margins, supply current at most 4.5 uA, start-up settling at most 40 us, pick loss at most 2 ppm/C, TC at most 12 ppm/C in 36 of 40 samples at slow and tt, model at low supply at most 10 mV, line regulation at -10 and 90 C at most 1500 ppm/V), except the code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV) and the fall at power-up (53.9 mV against 5 mV), which stand in signoff/pending with the PSRR stretch row and the other open items (trim step re-centring, the line budget of 1000 ppm/V, the crossings, the curvature correction, the pg capacitance budget and the antenna check that signoff does not run). The kit's antenna deck finds no violation on the drawn core (`make antenna`). CPU time is recorded in doc/cpu_time.rst.
 
 ![layout of wt_core](doc/layout.png)
 
@@ -59,7 +59,7 @@ The project needs the `signoff` command, the project's tested sign-off tool, on 
 
 ```
 make        # synthesise the decoder and run every bench of the whole circuit at typical
-make test   # unit tests, then signoff run signoff/wt_core.toml and signoff/waver_trim.toml
+make test   # unit tests, the antenna deck, the net capacitances, then signoff run of wt_core and waver_trim
 make plots  # the datasheet's curves (doc/plots.py), from fresh bench runs
 ```
 
