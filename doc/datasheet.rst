@@ -172,7 +172,7 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
      - ppm/C
      - trim
    * - TC lost by the two-temperature pick against the best code
-     - 40 samples each at slow, 1.08 V and tt
+     - 78 finished samples at slow, 1.08 V and tt
      -
      -
      - 1.88
