@@ -36,10 +36,10 @@ READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
 # every code gets an operating point of its own: a supply sweep from 0 V at the sweep's first
 # temperature, then the temperature sweep from that point (benches/oppoint.py), because gmin and
-# source stepping from scratch fail at slow. The sweep starts at the end of the range nearer the
-# corner's temperature, since from 90 C down it failed in 2 of 40 slow samples where -10 C up
-# converged; a code that fails runs again the other way, then with 500 Newton iterations a point,
-# then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step).
+# source stepping from scratch fail at slow. The sweep runs from 90 C down, because the supply sweep
+# at -10 C, slow took minutes where the one at 90 C took seconds; a code that fails runs again
+# from -10 C up (2 of 40 slow samples needed it), then with 500 Newton iterations a point, then
+# also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step).
 RETRIES = (
     ("", True),
     ("", False),
@@ -107,21 +107,10 @@ def simulate(folder, deck):
 simulate.cpu_s = 0.0
 
 
-def corner_temperature():
-    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
-    if not header.is_file():
-        raise runlog.BenchError("SIGNOFF_HEADER is not a file")
-    found = re.findall(r"^\.temp\s+(\S+)", header.read_text(), re.I | re.M)
-    if len(found) != 1:
-        raise runlog.BenchError(f"{header}: {len(found)} .temp lines")
-    return float(found[0])
-
-
-def run_code(folder, vdd, code, upward_first=False):
+def run_code(folder, vdd, code):
     """Sweep one code, through the retry sets until one converges; return the set's index."""
     result = folder / f"sweep{code}.txt"
     for attempt, (options, downward) in enumerate(RETRIES):
-        downward = downward != upward_first
         result.unlink(missing_ok=True)
         try:
             start = T_HOT if downward else T_COLD
@@ -149,8 +138,7 @@ def main():
     folder = runlog.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
     oppoint.write_init(folder)
-    upward_first = corner_temperature() < T_REF
-    attempt = max(run_code(folder, vdd, code, upward_first) for code in CODES)
+    attempt = max(run_code(folder, vdd, code) for code in CODES)
 
     tc, cold, hot, at_ref = [], [], [], []
     for code in CODES:
