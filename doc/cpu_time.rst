@@ -37,3 +37,8 @@ Earlier figures
 ---------------
 
 With the core first drawn and extracted, every trim sample took 110 to 225 s, and the same clean-clone run took 56 min of wall time and 374 CPU minutes (22,415 s user), with other simulations sharing the cores. Nearly all of it was operating points from scratch with 500 Newton iterations a gmin step. The design failure note Operating point at 1.08 V describes the change to 20 iterations, one process a code and the sweep that holds 27 C, which brought a trim sample to about 20 s. The first schematic, before the core was drawn, took 11 s a trim sample at tt and 37 s at slow, and the whole run 62 CPU minutes.
+
+Second version
+--------------
+
+The second version's benches reach their operating points through supply sweeps from 0 V (design failure note Operating point from scratch), and the trim bench runs sixteen codes, each with a supply sweep of its own at 90 C and a temperature sweep from there, about 58 s of CPU a sample at slow. In a clean-clone run of 21bf739 (empty HOME, CI=true) the waver_trim configuration ran its trim samples twice at slow, once for the locked rows at 1.08 V and once more for the own rows that named the corner without its supply, and two slow samples spent minutes in their retry sets. That run was stopped after 45 minutes of wall time, with every other bench's figures in hand. The own rows now share the locked rows' samples.
