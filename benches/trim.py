@@ -34,15 +34,14 @@ T_STEP = 1.0
 T_REF = 27.0
 READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
-# every code gets an operating point of its own: a supply sweep from 0 V at the sweep's first
-# temperature, then the temperature sweep from that point (benches/oppoint.py), because gmin and
-# source stepping from scratch fail at slow. The sweep runs from 90 C down, because the supply sweep
-# at -10 C, slow took minutes where the one at 90 C took seconds; a code that fails runs again
-# from -10 C up (2 of 40 slow samples needed it), then with 500 Newton iterations a point, then
-# also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step).
+# every code gets an operating point of its own: a supply sweep from 0 V at 90 C, then the
+# temperature sweep from 90 C down from that point (benches/oppoint.py), because gmin and source
+# stepping from scratch fail at slow. A code that fails runs again with 500 Newton iterations a point,
+# then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step). A sweep from -10 C up is
+# not tried: its supply sweep at -10 C, slow took minutes a code, and the two slow samples that needed
+# it show a second operating point near 90 C (design failure note Trim bench at slow, 90 C).
 RETRIES = (
     ("", True),
-    ("", False),
     ("itl2=500", True),
     ("itl2=500 gmin=1e-11", True),
 )
