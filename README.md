@@ -34,7 +34,7 @@ Every bench of the whole reference runs with the drawn core as extracted (Magic'
 | VREF of the drawn core alone, code 8 (wt_core.toml) | 0.50 to 0.60 V | met, DRC and LVS clean, SIGNOFF PASS | tt, slow, fast |
 | VREF at code 8, 1.2 V, 27 C | 0.50 to 0.60 V | 0.5473 V | tt |
 | TC after trim, nominal sample | at most 50 ppm/C | 7.43 ppm/C | slow |
-| TC after trim at most 50 ppm/C, 40 mismatch samples, 1.08 V | at least 36 of 40 | 38 of the 40 samples finished, all of them (5.93 to 10.12 ppm/C); samples 22 and 38 were still in their retry sets when the run was stopped | slow |
+| TC after trim at most 50 ppm/C, 40 mismatch samples, 1.08 V | at least 36 of 40 | 38 of 40 (5.93 to 10.12 ppm/C); seeds 22 and 38 fail the sweep near 90 C, where they show a second operating point (pending list) | slow |
 | start-up, 40 mismatch samples, 1.08 V, -10 C | every sample | 40 of 40 | slow |
 | VREF, 40 mismatch samples, code 8, 1.08 V, -10 C | 0.5225 to 0.5775 V | 0.5405 to 0.5519 V | slow |
 | line regulation, 1.08 to 1.32 V, 27 C, codes 0, 8 and 15 | at most 1500 ppm/V | 564 ppm/V | slow |
@@ -47,7 +47,7 @@ Every bench of the whole reference runs with the drawn core as extracted (Magic'
 | TC after trim at most 30 ppm/C, 40 samples (stretch) | at least 36 of 40 | 40 of 40 (3.87 to 8.63 ppm/C) | tt |
 | PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 30.1 dB, not met | slow |
 
-The own rows of the second version are met in the same run (trim branch drain margins, supply current at most 4.5 uA, start-up settling at most 40 us, pick loss at most 2 ppm/C, TC at most 12 ppm/C in 36 of 40 samples at slow and tt, model at low supply at most 10 mV, line regulation at -10 and 90 C at most 1500 ppm/V), except the code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV) and the fall at power-up (53.9 mV against 5 mV), which stand in signoff/pending with the PSRR stretch row and the other open items (trim step re-centring, the line budget of 1000 ppm/V, the crossings, the curvature correction, the pg capacitance budget and the antenna check that signoff does not run). The kit's antenna deck finds no violation on the drawn core (`make antenna`). CPU time is recorded in doc/cpu_time.rst.
+The own rows of the second version are met in the same run (trim branch drain margins, supply current at most 4.5 uA, start-up settling at most 40 us, pick loss at most 2 ppm/C, TC at most 12 ppm/C in 36 of 40 samples at slow and tt, model at low supply at most 10 mV, line regulation at -10 and 90 C at most 1500 ppm/V), except the code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV), the fall at power-up (53.9 mV against 5 mV) and the slow trim rows for two mismatch samples that fail near 90 C, which stand in signoff/pending with the PSRR stretch row and the other open items (trim step re-centring, the line budget of 1000 ppm/V, the crossings, the curvature correction, the pg capacitance budget and the antenna check that signoff does not run). The kit's antenna deck finds no violation on the drawn core (`make antenna`). CPU time is recorded in doc/cpu_time.rst.
 
 ![layout of wt_core](doc/layout.png)
 
