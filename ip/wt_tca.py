@@ -90,13 +90,15 @@ def netlist():
 
     out += ["", "* add dump node",
             "* one pmos unit sources four steps into adump, and the off add units dump theirs there too",
-            "* a pmos replica with its gate at vss takes all of it, so adump sits a pmos threshold above vss, near vref",
+            "* a pmos replica with its gate at vss takes all of it, so adump sits a pmos threshold above vss,",
+            "* 50 to 150 mV under vref at tt and fast (op bench adump_mv), which is what the code-change kick sees",
             mos("xmqa", "adump", "pt", "vdd", PMOS, *P_UNIT),
             mos("xmra", "vss", "vss", "adump", PMOS, *REPLICA)]
 
     out += ["", "* subtract dump node",
             "* three pmos units source twelve steps, of which the off subtract units draw up to eight",
-            "* the rest flows through a pmos replica with its gate at vss, so sdump sits near vref as adump does"]
+            "* the rest flows through a pmos replica with its gate at vss, so sdump sits a pmos threshold above vss,",
+            "* 80 to 200 mV under vref at tt and fast (op bench sdump_mv)"]
     out += [mos(f"xmqs_{k}", "sdump", "pt", "vdd", PMOS, *P_UNIT) for k in range(1, 4)]
     out.append(mos("xmrs", "vss", "vss", "sdump", PMOS, *REPLICA))
 

@@ -177,13 +177,15 @@ xdas7 sub7 vdd dpantenna w=0.78u l=0.78u
 
 * add dump node
 * one pmos unit sources four steps into adump, and the off add units dump theirs there too
-* a pmos replica with its gate at vss takes all of it, so adump sits a pmos threshold above vss, near vref
+* a pmos replica with its gate at vss takes all of it, so adump sits a pmos threshold above vss,
+* 50 to 150 mV under vref at tt and fast (op bench adump_mv), which is what the code-change kick sees
 xmqa adump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmra vss vss adump vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * subtract dump node
 * three pmos units source twelve steps, of which the off subtract units draw up to eight
-* the rest flows through a pmos replica with its gate at vss, so sdump sits near vref as adump does
+* the rest flows through a pmos replica with its gate at vss, so sdump sits a pmos threshold above vss,
+* 80 to 200 mV under vref at tt and fast (op bench sdump_mv)
 xmqs_1 sdump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmqs_2 sdump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmqs_3 sdump pt vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
