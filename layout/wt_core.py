@@ -199,6 +199,9 @@ class Item:
             w, l = um(params["w"]), um(params["l"])
             self.w, self.h = w + 1.2, l + 4.0
             self.terms = [(nets[0], 0.6 + w / 2, l + 3.4, 5, "above"), (nets[1], 0.6 + w / 2, -0.4, 5, "below")]
+        elif model == "dpantenna":
+            self.w, self.h = um(params["l"]), um(params["w"])
+            self.terms = [(nets[0], self.w / 2, self.h / 2, 1, "below")]
         elif model == "npn13G2":
             self.w, self.h = 6.7, 7.11
             c, b, e = nets[:3]
@@ -269,6 +272,8 @@ class Item:
             square("tv1", cx, y + l + 3.4, 0.21)
             square("m5", cx, y + l + 3.4, 0.4)
             rect("m5", cx - 0.3, y - 0.6, cx + 0.3, y + 0.7)  # the bottom plate led out
+        elif self.model == "dpantenna":
+            draw_diode(self.name, x, y)
         elif self.model == "npn13G2":
             top.insert(db.DCellInstArray(NPN.cell_index(), db.DTrans(x + 3.35, y + 3.33)))
             rect("m1", x + 3.35 + 0.45, y + 3.33 + 1.1, x + 3.35 + 0.75, y + 3.33 + 1.9)  # collector and base
@@ -458,21 +463,31 @@ place_array("nt", "n", [(k, nt_groups[k]) for k in diode_nt + [k for k in nt_gro
 # at the bottom of the PMOS region with the antenna diode over its gate in the NWell, the two gates joined by a
 # Metal3 strap across the boundary, so that both reach the diode below Metal4
 diodes = {DEV[k][1][0]: k for k in DEV if DEV[k][0] == "dpantenna"}
-pairs = []
+pairs, lone_diodes = [], []
 for net in CODE:
+    if net not in diodes:
+        fail(f"code line {net} has no dpantenna")
     on = [k for k in DEV if DEV[k][0].startswith("sg13_lv") and gate(k) == net]
     nmos = [k for k in on if DEV[k][0] == "sg13_lv_nmos"]
     pmos = [k for k in on if DEV[k][0] == "sg13_lv_pmos"]
-    if len(nmos) != 1 or len(pmos) != 1 or net not in diodes:
-        fail(f"code line {net}: expected one NMOS and one PMOS switch and a dpantenna, found {on}")
-    pairs.append((Item(nmos[0]), Item(pmos[0]).strapped().with_diode(diodes[net])))
-    pairs[-1][0].room = pairs[-1][1].room = 2 * LEAD
+    if len(nmos) != len(pmos):
+        fail(f"code line {net}: expected NMOS and PMOS switches in pairs, found {on}")
     PLACED.add(diodes[net])
+    if not on:
+        # a line that gates nothing still carries its diode, drawn on its own in the PMOS switch row
+        lone_diodes.append(Item(diodes[net]))
+        continue
+    for k, (n, p) in enumerate(zip(nmos, pmos)):
+        partner = Item(p).strapped()
+        if k == 0:
+            partner.with_diode(diodes[net])
+        pairs.append((Item(n), partner))
+        pairs[-1][0].room = pairs[-1][1].room = 2 * LEAD
 # the core's cascodes, the follower and the feed's cascode fill the rest of the NMOS switches' row
 nlong = [Item(n) for part in ("xptat.xmn1c", "xptat.xmn2c", "xptat.xmf") for n in like(part)]
 row("switch_n", "n", [n for n, _ in pairs] + nlong + [Item(n) for n in tca("sg13_lv_nmos", "nc")], gap=1.2)
 replicas = [k for k in tca("sg13_lv_pmos", small=True) if k not in {p.name for _, p in pairs}]
-row("switch_p", "p", [p for _, p in pairs] + [Item(k) for k in replicas], gap=1.2)
+row("switch_p", "p", [p for _, p in pairs] + [Item(k) for k in replicas] + lone_diodes, gap=1.2)
 
 # long PMOS: the pc diode of the bias, then the cascodes on pc with dummies at the ends: the core's, then the trim
 # branch's feed and the add units'
@@ -717,5 +732,5 @@ sub_keys = {k: str(i) for i, k in enumerate(k for k in nt_groups if k not in dio
 print("nt array (n diode, 0-9 subtract units, d dummy): " + picture(
     "nt", lambda k: "n" if k in diode_nt else sub_keys.get(k, "d")))
 box = top.dbbox()
-print(f"wrote {OUT}: {len(DEV)} devices, {sum(len(r['items']) for r in ROWS) - len(DEV) + len(pairs)} dummies, "
+print(f"wrote {OUT}: {len(DEV)} devices, {sum(item.name not in DEV for r in ROWS for item in r['items'])} dummies, "
       f"{len(TRUNK_X)} trunks, {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
