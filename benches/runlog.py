@@ -29,10 +29,15 @@ def check_log(path):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no ngspice log")
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+    check_text(path.read_text(errors="replace"), str(path))
+
+
+def check_text(text, where):
+    """Raise when a part of an ngspice log shows a failed or transient operating point."""
+    for number, line in enumerate(text.splitlines(), start=1):
         for pattern in FAILED_OP:
             if pattern.search(line):
-                raise BenchError(f"{path}:{number}: {line.strip()}")
+                raise BenchError(f"{where}:{number}: {line.strip()}")
 
 
 def fail(error):

@@ -9,8 +9,8 @@ from measure.settle import fall_below_peak_mv, recovery_figures, settle_us, star
 from measure.wrdata import read_wrdata  # noqa: E402
 
 # the supply's steps in the deck
-STARTUP_END_US = 300.0
-RETURN_US = 312.0
+STARTUP_END_US = 150.0
+RETURN_US = 162.0
 
 try:
     folder = runlog.run_dir()

@@ -29,48 +29,115 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 T_COLD = -10.0
 T_HOT = 90.0
-# 27 C must be a point of the sweep for the box TC, and a uniform sweep from -10 C meets it only in 1 C steps
-T_STEP = 1.0
+# 27 C, the box TC's reference, falls between points of the 2 C sweep, so its VREF is interpolated
+# from 26 and 28 C (under 0.4 uV from the 1 C sweep's point in every code of a slow sample)
+T_STEP = 2.0
 T_REF = 27.0
 READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
 # every code gets an operating point of its own: a supply sweep from 0 V at 90 C, then the
 # temperature sweep from 90 C down from that point (benches/oppoint.py), because gmin and source
-# stepping from scratch fail at slow. A code that fails runs again with 500 Newton iterations a point,
-# then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step). A sweep from -10 C up is
-# not tried: its supply sweep at -10 C, slow took minutes a code, and the two slow samples that needed
-# it show a second operating point near 90 C (design failure note Trim bench at slow, 90 C).
-RETRIES = (
-    ("", True),
-    ("itl2=500", True),
-    ("itl2=500 gmin=1e-11", True),
-)
+# stepping from scratch fail at slow. The sixteen supply sweeps share one ngspice run, which saves
+# fifteen loads of the netlist. At slow, 90 C, some samples need more than the configuration's 20
+# Newton iterations at the first point or a step of the temperature sweep even from their nodesets,
+# so gmin and source stepping stay on there. A code that fails runs again with 500 Newton iterations
+# a point, then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step). A sweep must
+# start where its supply sweep ended and may not jump, so that no stepping lands on another
+# operating point.
+START = "optran 1 1 1 100n 10u 0"
+RETRIES = ("", "itl2=500", "itl2=500 gmin=1e-11")
+SAME_POINT_V = 5e-4
+JUMP_V = 1e-3
 
+# trim register, released from reset: each bit 1 kohm (the register's output) to the supply or to
+# ground, with 1 Tohm on the other side, so that the bits follow the supply while it is swept from
+# 0 V and the control block can set a code by altering the resistors
+OPEN = 1e12
 DUT = """
 vdd vdd 0 {vdd}
-
-* trim register, released from reset, its code bits through the register's 1 kohm; tie cells, so
-* that the bits follow the supply while it is swept from 0 V
-xhi hi vdd 0 sg13g2_tiehi
-xlo lo vdd 0 sg13g2_tielo
-rrst hi rst_n 1k
-rcode0 {bit0} code0 1k
-rcode1 {bit1} code1 1k
-rcode2 {bit2} code2 1k
-rcode3 {bit3} code3 1k
+rrst vdd rst_n 1k
+rup0 vdd code0 {up0:g}
+rdown0 code0 0 {down0:g}
+rup1 vdd code1 {up1:g}
+rdown1 code1 0 {down1:g}
+rup2 vdd code2 {up2:g}
+rdown2 code2 0 {down2:g}
+rup3 vdd code3 {up3:g}
+rdown3 code3 0 {down3:g}
 
 xdut vdd 0 vref rst_n code0 code1 code2 code3 waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
 """
 
 
+def drivers(code):
+    """Resistor values of the register's outputs for one code."""
+    values = {}
+    for bit in range(4):
+        high = (code >> bit) & 1
+        values[f"up{bit}"], values[f"down{bit}"] = (1e3, OPEN) if high else (OPEN, 1e3)
+    return values
+
+
 def body(vdd, code, options):
-    bits = {f"bit{bit}": "hi" if (code >> bit) & 1 else "lo" for bit in range(4)}
-    return [*oppoint.includes(), f".option {options}" if options else "", DUT.format(vdd=vdd, **bits)]
+    return [*oppoint.includes(), f".option {options}" if options else "", DUT.format(vdd=vdd, **drivers(code))]
 
 
-def write_deck(folder, vdd, code, attempt, options, downward, nodesets):
-    sweep = f"dc temp {T_HOT} {T_COLD} {-T_STEP}" if downward else f"dc temp {T_COLD} {T_HOT} {T_STEP}"
+MARK = "supply sweep of code"
+
+
+def write_supply_sweeps(folder, vdd):
+    lines = [
+        "waver-trim supply sweeps of every code at the hot end",
+        *body(vdd, MID_CODE, ""),
+        f".option itl2={oppoint.SWEEP_ITERATIONS}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        f"option temp={T_HOT:g}",
+    ]
+    for code in CODES:
+        lines.append(f"echo {MARK} {code}")
+        lines += [f"alter r{name} {value:g}" for name, value in drivers(code).items()]
+        lines += [f"dc vdd 0 {vdd:.6g} {oppoint.SWEEP_STEPS[0]}", f"wrdata supply{code}.txt all"]
+    lines += [".endc", ".end", ""]
+    deck = folder / "supply_sweeps.sp"
+    deck.write_text("\n".join(lines))
+    return deck
+
+
+def supply_points(folder, vdd):
+    """Node voltages at vdd of every code whose sweep converged in the shared run; {code: values}."""
+    for code in CODES:
+        (folder / f"supply{code}.txt").unlink(missing_ok=True)
+    deck = write_supply_sweeps(folder, vdd)
+    try:
+        simulate(folder, deck, check=False)
+    except runlog.BenchError as error:
+        print(f"shared supply sweeps: {error}", file=sys.stderr)
+    log = deck.with_suffix(".log").read_text(errors="replace")
+    parts = re.split(rf"{MARK} (\d+)\n", log)
+    sections = dict(zip(parts[1::2], parts[2::2]))
+    points = {}
+    for code in CODES:
+        try:
+            if str(code) not in sections:
+                raise runlog.BenchError("not reached")
+            runlog.check_text(sections[str(code)], f"{deck.name}, code {code}")
+            end, values = oppoint.read_last_point(folder / f"supply{code}.txt")
+            if abs(end - vdd) > oppoint.SWEEP_STEPS[0] / 2:
+                raise runlog.BenchError(f"the sweep ends at {end} V")
+            for bit in range(4):
+                level = values[f"code{bit}"]
+                if abs(level - (vdd if (code >> bit) & 1 else 0.0)) > 0.05 * vdd:
+                    raise runlog.BenchError(f"code{bit} at {level:.3f} V, the file of another code")
+            points[code] = values
+        except (runlog.BenchError, KeyError) as error:
+            print(f"code {code}, shared supply sweep failed: {error}", file=sys.stderr)
+    return points
+
+
+def write_deck(folder, vdd, code, attempt, options, nodesets):
     lines = [
         f"waver-trim temperature sweep of code {code}",
         *body(vdd, code, options),
@@ -78,9 +145,9 @@ def write_deck(folder, vdd, code, attempt, options, downward, nodesets):
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        oppoint.START,
+        START,
         "save v(vref)",
-        sweep,
+        f"dc temp {T_HOT} {T_COLD} {-T_STEP}",
         f"wrdata sweep{code}.txt v(vref)",
         ".endc",
         ".end",
@@ -91,7 +158,7 @@ def write_deck(folder, vdd, code, attempt, options, downward, nodesets):
     return deck
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, check=True):
     log = deck.with_suffix(".log")
     with log.open("w") as out:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -100,23 +167,33 @@ def simulate(folder, deck):
     simulate.cpu_s += usage.ru_utime + usage.ru_stime
     if returncode != 0:
         raise runlog.BenchError(f"ngspice exited with {returncode}, see {log}")
-    runlog.check_log(log)
+    if check:
+        runlog.check_log(log)
 
 
 simulate.cpu_s = 0.0
 
 
-def run_code(folder, vdd, code):
-    """Sweep one code, through the retry sets until one converges; return the set's index."""
+def run_code(folder, vdd, code, values=None):
+    """Sweep one code, through the retry sets until one converges; return the set's index.
+
+    values, the code's node voltages from the shared supply sweeps, stand in for its own sweep."""
     result = folder / f"sweep{code}.txt"
-    for attempt, (options, downward) in enumerate(RETRIES):
+    for attempt, options in enumerate(RETRIES):
         result.unlink(missing_ok=True)
         try:
-            start = T_HOT if downward else T_COLD
-            values = oppoint.settle(folder, f"trim{code}_{attempt}", body(vdd, code, options), vdd, temp=start)
-            simulate(folder, write_deck(folder, vdd, code, attempt, options, downward, oppoint.nodeset_lines(values)))
+            if values is None or options:
+                values = oppoint.settle(folder, f"trim{code}_{attempt}", body(vdd, code, options), vdd, temp=T_HOT)
+            simulate(folder, write_deck(folder, vdd, code, attempt, options, oppoint.nodeset_lines(values)))
+            temp, vref = read_wrdata(result).vector("v(vref)")
+            if abs(vref[0] - values["vref"]) > SAME_POINT_V:
+                raise runlog.BenchError(f"VREF {vref[0]:.4f} V at {temp[0]:g} C, "
+                                        f"{values['vref']:.4f} V at the end of the supply sweep")
+            jump = np.max(np.abs(np.diff(vref)))
+            if jump > JUMP_V:
+                raise runlog.BenchError(f"VREF jumps {jump * 1e3:.2f} mV in one step of the sweep")
             return attempt
-        except runlog.BenchError as error:
+        except (runlog.BenchError, MeasureError, KeyError) as error:
             print(f"code {code}, retry set {attempt} failed: {error}", file=sys.stderr)
     raise runlog.BenchError(f"code {code}: every retry set failed")
 
@@ -124,7 +201,11 @@ def run_code(folder, vdd, code):
 def sweep_of(folder, code):
     temp, vref = read_wrdata(folder / f"sweep{code}.txt").vector("v(vref)")
     order = np.argsort(temp)
-    return temp[order], vref[order]
+    temp, vref = temp[order], vref[order]
+    if not np.any(np.isclose(temp, T_REF)):
+        at = np.searchsorted(temp, T_REF)
+        temp, vref = np.insert(temp, at, T_REF), np.insert(vref, at, np.interp(T_REF, temp, vref))
+    return temp, vref
 
 
 def main():
@@ -137,7 +218,8 @@ def main():
     folder = runlog.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
     oppoint.write_init(folder)
-    attempt = max(run_code(folder, vdd, code) for code in CODES)
+    points = supply_points(folder, vdd)
+    attempt = max(run_code(folder, vdd, code, points.get(code)) for code in CODES)
 
     tc, cold, hot, at_ref = [], [], [], []
     for code in CODES:
