@@ -90,7 +90,7 @@ Model bench
 
 The command bench ``model`` (benches/model.py) prints err_mv for the locked row model_agree and err_low_mv for the own row model_low_supply. At each corner it runs the block simulations above through $SIGNOFF_HEADER with the schematics of ip/, writes the parameter file and runs the model in Icarus (benches/model_tb.sv). It then simulates the whole waver_trim with the core of $SIGNOFF_NETLIST, the start-up and the synthesised decoder, with rst_n and the code bits from sg13g2_tiehi and sg13g2_tielo cells through 1 kohm, so that they follow the supply. Nothing but the supply and these cells drives the IP.
 
-For each code, one deck holds two copies of the IP, one on the swept supply and one on 1.08/1.32 of it, and sweeps the supply from 0 to 1.32 V in 5 mV steps at 90 C with 200 Newton iterations a point. A second deck starts from the last point of that sweep, given as a nodeset of every node, with the first Newton iteration on and gmin and source stepping off (the operating point from a supply sweep, as in the supply rejection bench), and sweeps the temperature from 90 down to −10 C in 1 C steps. Code 8 is swept from 0 to 1.08 V in the same way at −10 and 27 C. At −10 C, tt, on the schematic, 10 mV steps failed near 0.87 V, where the start-up lets go; 5 mV steps converge. A transient operating point fails the run. Two ngspice processes run at a time.
+For each code, one deck holds two copies of the IP, one on the swept supply and one on 1.08/1.32 of it, and sweeps the supply from 0 to 1.32 V in 5 mV steps at 90 C with 200 Newton iterations a point. A second deck starts from the last point of that sweep, given as a nodeset of every node, with the first Newton iteration on and gmin and source stepping off (the operating point from a supply sweep, as in the supply rejection bench), and sweeps the temperature from 90 down to −10 C in 1 C steps. Code 8 is swept from 0 to 1.08 V in the same way at −10 and 27 C. At −10 C, tt, on the schematic, 10 mV steps failed near 0.87 V, where the start-up lets go; 5 mV steps converge. A transient operating point fails the run. One ngspice process runs at a time, as in every bench.
 
 err_mv is the largest difference of VREF between model and circuit over the sixteen codes at −10, 27 and 90 C at 1.08 and 1.32 V, at 0 V for every code at 90 C and for code 8 at −10 and 27 C. err_low_mv is the largest over code 8 from 0.3 to 1.08 V in 20 mV steps at the same temperatures. The bench also prints the worst points and the largest residual of the npn13G2 law in its fit window (npn_fit_mv).
 

@@ -181,7 +181,7 @@ The nominal sample at tt with wt_tca typed out for SERIES = 5 (step I1/80, third
 Trim bench
 ----------
 
-The trim bench, benches/trim.py, runs in CI for every sample of the TC rows. It sweeps all sixteen codes from 90 down to -10 C in 1 C steps, one ngspice process a code, because 27 C must be a point of the sweep for the box TC and no coarser uniform step from -10 to 90 C meets 27 C. It prints the figures below for each sample.
+The trim bench, benches/trim.py, runs in CI for every sample of the TC rows. One ngspice run sweeps the supply from 0 V at 90 C for each of the sixteen codes in turn, and one run a code then sweeps the temperature from 90 down to -10 C in 2 C steps from that code's last supply point. VREF at 27 C, the box TC's reference, is interpolated between 26 and 28 C. In every code of a slow sample this differs from the point of a 1 C sweep by less than 0.4 uV and moves the box TC by at most 0.004 ppm/C. It prints the figures below for each sample.
 
 .. list-table::
    :header-rows: 1

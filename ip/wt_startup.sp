@@ -26,8 +26,15 @@ xmns_18 k17 vdd k18 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8
 xmns_19 k18 vdd k19 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
 xmns_20 k19 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.8u pd=0.8u
 
+* sn's rise slowed, so that the core takes over before the injectors let go. released at once,
+* vref fell 54 mV below its peak at tt, -10 C. 0.7 pF holds the fall under 3.5 mV at every corner,
+* end of the temperature range and supply; 0.8 to 1.4 pF fall 5 to 28 mV at slow or fast, -10 C,
+* and 1.8 pF and more hold the pg injector on into overshoot
+xcsn sn vss cap_cmim w=22u l=22u
+
 * part n, pulls ng up while sn is low
-xmpin ng sn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* 1u/8u, weak, so that ng is not driven past its running value while sn is held low
+xmpin ng sn vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * part p, pulls pg down while sn is low
 * sp is sn inverted rather than held by an nmos copy on ng, because the ng injector lifts ng

@@ -494,4 +494,33 @@ Fall at power-up, second version
 
 With the trim gates off pg the start-up settles in 24 to 36 us (startup bench, schematic, every corner at -10 and 90 C, 1.08 V and the corner's supply). VREF still rises to about 0.33 V, falls and rises again: the largest fall below its running peak after it passes 0.1 V is 57 mV at tt, -10 C and 40 mV at tt, -10 C, 1.08 V, against the own row's 5 mV. The injectors let go when the sensed copy of I1 exceeds the sink, before the core carries its final current, and the core then restarts from a lower point.
 
-One attempt was made: a stronger sense sink, so that the injectors hold on longer. With 14 units in the sink instead of 20 the fall grew to 64 mV, and with 10 or 7 units the injectors never let go and VREF stayed at 0.47 or 0.54 V. The row startup_fall stays in the pending list.
+The first attempt was a stronger sense sink, so that the injectors hold on longer. With 14 units in the sink instead of 20 the fall grew to 64 mV, and with 10 or 7 units the injectors never let go and VREF stayed at 0.47 or 0.54 V.
+
+The waveforms of tt, -10 C show the cause. sn crosses the inverter's threshold within about 1 us of the sense copy passing the sink, while the ng injector (1u/2u) has driven ng to 0.22 V against 0.155 V running. Once released, ng falls to 0.08 V before the loop catches it, and VREF falls with it. The second attempt slows sn's rise with a MIM capacitor from sn to VSS and weakens the ng injector to 1u/8u. The capacitor was scanned in the startup bench's decks of every corner at -10 and 90 C, 1.08 V and the corner's supply (schematic core, 0.25 us steps). Its side sets the worst fall:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cap_cmim side
+     - Worst fall
+     - Where
+   * - 20 um
+     - 4.1 mV
+     - fast, -10 C, 1.08 V
+   * - 22 um
+     - 3.4 mV
+     - fast, -10 C, 1.32 V
+   * - 23 um
+     - 5.0 mV
+     - fast, -10 C
+   * - 24 um
+     - 5.6 mV
+     - fast, -10 C
+   * - 28 um
+     - 6.2 mV
+     - slow, -10 C
+   * - 30 um
+     - 27.8 mV
+     - slow, -10 C
+
+The fall is not monotonic in the capacitor, because it is a small second dip whose size depends on when the injectors let go. With sides of 35 um and more the pg injector stays on too long and VREF overshoots by 10 % and more at tt, -10 C. The design uses 22 um (about 0.7 pF), which also brings the settling time at every corner from up to 37 us to 17 to 21 us on the schematic core. The row startup_fall is judged on the extracted core in CI.

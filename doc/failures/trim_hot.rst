@@ -1,8 +1,8 @@
 Trim bench at slow, 90 C
 ========================
 
-In the clean-clone runs of the second version, two of the 40 mismatch samples at slow, 1.08 V (seeds 22 and 38) failed the trim bench's temperature sweep from 90 C down, a degree or two below 90 C, for most codes. The other 38 samples met every trim row (TC after trim 5.93 to 10.12 ppm/C, pick loss at most 1.57 ppm/C).
+In the clean-clone runs of the second version, three of the 40 mismatch samples at slow, 1.08 V (seeds 15, 22 and 38) failed the trim bench's temperature sweep from 90 C down, at 90 C or a few degrees below, for most codes. Each code's sweep started from the node voltages of its own supply sweep at 90 C, given as nodesets, with gmin and source stepping turned off. In these samples the Newton iteration from the nodesets did not converge within the configuration's 20 iterations a point, so ngspice fell back to a transient operating point. That failed with timestep too small in the npn13G2 or, where it finished, landed elsewhere, and the next point of the sweep failed. A copy of seed 22's deck at code 0 swept in 0.25 C steps showed VREF at 0.3771 V at 89.75 C before it stopped, which was first read as a second operating point of the circuit.
 
-A copy of sample 22's deck at code 0, started from its supply sweep at 90 C (VREF 0.5326 V) and swept in 0.25 C steps, showed VREF at 0.3771 V at 89.75 C before the sweep stopped. The circuit of that sample has a second operating point next to the working one near 90 C, so the supply sweep at 90 C and the sweep down from it land on different branches. A sweep from -10 C up converged for the first codes of that sample, but its supply sweep at -10 C took minutes a code.
+It is not one. For seed 15 at code 10, supply sweeps from 0 V at 80, 85, 88, 89 and 90 C all end on the working point (VREF 0.5498 to 0.5500 V), and the temperature sweep from the 90 C nodesets runs through to -10 C with gmin and source stepping allowed, starting at the supply sweep's VREF within a microvolt. The failure was the solver's, not the circuit's.
 
-This is not resolved. The trim bench no longer tries the sweep from -10 C up, so such a sample fails in minutes instead of holding the CI run for an hour, and the slow trim rows stand in the pending list with these figures. The cause of the second operating point (the start-up's release, or the margin of the second MN2 cascode at slow, 90 C, 4.7 UT in the nominal sample) has still to be found with the start-up bench at 90 C on these seeds.
+The trim bench now allows gmin and source stepping after the first iteration from the nodesets. Every temperature sweep must start within 0.5 mV of its supply sweep's VREF and may not move VREF by more than 1 mV in one 2 C step, so that no stepping can land on another operating point unnoticed. In the clean-clone run of 09eccba the three samples gave 11.74, 7.13 and 6.84 ppm/C after trim with pick losses of 1.36, 0 and 0 ppm/C. Seed 15 still needs true gmin stepping at the first point of most codes and took 478 s of ngspice CPU time against about 100 s for the other samples.
