@@ -6,6 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import oppoint  # noqa: E402
 import runlog  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.netcaps import flatten, on_net, read_subckts  # noqa: E402
 
 FREQUENCY = 100e3
 
@@ -27,6 +29,16 @@ iout 0 vref dc 0 ac 0
 ROUT_FREQUENCY = 1.0
 NOISE_BANDS = {"noise_lf_uv": (0.1, 10.0), "noise_wide_uv": (10.0, 1e6)}
 
+# the capacitance on pg at the operating point: each gate's cgg, each drain's cdd, the wiring
+DUT_NETS = ["vdd", "0", "vref", "rst_n", "code", "code", "code", "code"]
+PG = "xdut.pg"
+
+
+def pg_queries():
+    files = [line.split(None, 1)[1] for line in oppoint.includes() if line.startswith(".include")]
+    elements = flatten(read_subckts(files[1:]), "waver_trim", "xdut", DUT_NETS)
+    return on_net(elements, PG)
+
 
 def main():
     folder = runlog.run_dir()
@@ -34,6 +46,7 @@ def main():
     oppoint.write_init(folder)
     body = [*oppoint.includes(), DUT.format(vdd=vdd)]
     values = oppoint.settle(folder, "psrr", body, vdd)
+    queries, wiring = pg_queries()
 
     deck = folder / "psrr_ac.sp"
     deck.write_text("\n".join([
@@ -58,6 +71,11 @@ def main():
             "let noise_uv = onoise_total * 1e6",
             f'echo "{name} = $&noise_uv"',
         )],
+        "op",
+        *[line for index, (device, parameter) in enumerate(queries) for line in (
+            f"let pg_part = @{device}[{parameter}]",
+            f'echo "pg_part {index} = $&pg_part"',
+        )],
         ".endc",
         ".end",
         "",
@@ -71,10 +89,15 @@ def main():
             raise runlog.BenchError(f"{deck.with_suffix('.log')}: {len(found)} lines of {name}")
         value = float(found[0].split("=", 1)[1])
         print(f"{name} = {value:.4g}")
+    parts = [line for line in lines if line.startswith("pg_part ")]
+    if len(parts) != len(queries):
+        raise runlog.BenchError(f"{deck.with_suffix('.log')}: {len(parts)} of {len(queries)} capacitances on pg")
+    devices = sum(float(line.split("=", 1)[1]) for line in parts)
+    print(f"pg_cap_pf = {(devices + wiring) * 1e12:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (runlog.BenchError, KeyError, ValueError, OSError) as error:
+    except (runlog.BenchError, MeasureError, KeyError, ValueError, OSError) as error:
         runlog.fail(error)

@@ -212,12 +212,12 @@ The first version was reviewed again once its core was drawn and signed off, and
      - PSRR at 100 kHz fell about 5 dB from schematic to extracted core (35.2 dB at slow), which the plan put down to the 48 add-chain gates on pg.
      - serious (stretch row)
      - The trim branch puts no gate on pg. On the schematic the supply rejection fell instead, from 42.2 to 35.9 dB at tt, because the add chains' gate capacitance had tied pg to the supply (design failure note Supply rejection at 100 kHz).
-     - psrr bench on the extracted core at every corner; the pg capacitance from the extracted netlist (make netcap) in the datasheet. The stretch row stays in the pending list.
+     - psrr bench on the extracted core at every corner, which also gives the capacitance on pg at the operating point (own row pg_capacitance, at most 8 pF). The stretch row stays in the pending list.
    * - 29
      - Start-up at slow settled in 83.2 us, and VREF climbed to 0.266 V, fell 50 mV and rose again, because the start-up let go and dropped back.
      - serious (margin, product function)
-     - The trim branch takes every trim gate off pg, and the start-up now settles in 24 to 36 us. The fall after the first release is still there (57 mV at tt, -10 C on the schematic).
-     - Own rows startup_settle (40 us) and startup_fall (5 mV) at every corner, -10 and 90 C; the startup bench prints the time to 0.1 % and the recovery after a brown-out to 0.6 V. startup_fall is in the pending list.
+     - The trim branch takes every trim gate off pg. A 0.7 pF MIM capacitor slows the rise of the start-up's sense node and a weaker ng injector keeps ng from overshooting, so the injectors let go after the core has taken over (design failure note Start-up, Fall at power-up).
+     - Own rows startup_settle (40 us) and startup_fall (5 mV) at every corner, -10 and 90 C; the startup bench prints the time to 0.1 % and the recovery after a brown-out to 0.6 V.
    * - 30
      - The model was off by up to 320 mV between 0.28 and 0.8 V, because it assumed every branch in saturation.
      - serious (model use)

@@ -63,7 +63,7 @@ make test   # unit tests, the antenna deck, the net capacitances, then signoff r
 make plots  # the datasheet's curves (doc/plots.py), from fresh bench runs
 ```
 
-The drawn core (wt_core) has a configuration of its own, signoff/wt_core.toml: DRC, LVS and its VREF at code 4 on the extracted netlist at the three corners. KLayout and Magic are needed too.
+The drawn core (wt_core) has a configuration of its own, signoff/wt_core.toml: DRC, LVS and its VREF at code 8 on the extracted netlist at the three corners. KLayout and Magic are needed too.
 
 ```
 make layout         # build/layout/wt_core.gds (layout/wt_core.py) and the extraction with selft=0
