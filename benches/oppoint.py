@@ -70,27 +70,33 @@ def simulate(folder, deck):
     runlog.check_log(log)
 
 
+def read_rows(path):
+    """Every row of a wrdata file written with wr_vecnames, as (scale value, {node: voltage})."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise runlog.BenchError(f"{path}: no sweep written")
+    names = lines[0]
+    if len(names) % 2:
+        raise runlog.BenchError(f"{path}: {len(names)} names, not pairs of scale and vector")
+    columns = [(index + 1, names[index + 1]) for index in range(0, len(names), 2)
+               if not ("#" in names[index + 1] or names[index + 1].startswith(("i(", "@"))
+                       or names[index + 1] in ("v-sweep", "time"))]
+    if not columns:
+        raise runlog.BenchError(f"{path}: no node voltages")
+    rows = []
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise runlog.BenchError(f"{path}: {len(names)} names and {len(row)} values in line {number}")
+        try:
+            rows.append((float(row[0]), {name: float(row[index]) for index, name in columns}))
+        except ValueError as error:
+            raise runlog.BenchError(f"{path}, line {number}: {error}") from None
+    return rows
+
+
 def read_last_point(path):
     """Node voltages of the last row of a wrdata file written with wr_vecnames."""
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise runlog.BenchError(f"{path}: no sweep written")
-    names, last = rows[0], rows[-1]
-    sweep = float(last[0])
-    if len(names) != len(last) or len(names) % 2:
-        raise runlog.BenchError(f"{path}: {len(names)} names and {len(last)} values in the last row")
-    values = {}
-    for index in range(0, len(names), 2):
-        name = names[index + 1]
-        if "#" in name or name.startswith(("i(", "@")) or name == "v-sweep":
-            continue
-        try:
-            values[name] = float(last[index + 1])
-        except ValueError:
-            raise runlog.BenchError(f"{path}: {name} = {last[index + 1]!r}") from None
-    if not values:
-        raise runlog.BenchError(f"{path}: no node voltages")
-    return sweep, values
+    return read_rows(path)[-1]
 
 
 def settle(folder, name, body, vdd, source="vdd", temp=None):

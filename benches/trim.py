@@ -35,15 +35,19 @@ T_STEP = 2.0
 T_REF = 27.0
 READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
-# every code gets an operating point of its own: a supply sweep from 0 V at 90 C, then the
-# temperature sweep from 90 C down from that point (benches/oppoint.py), because gmin and source
-# stepping from scratch fail at slow. The sixteen supply sweeps share one ngspice run, which saves
-# fifteen loads of the netlist. At slow, 90 C, some samples need more than the configuration's 20
-# Newton iterations at the first point or a step of the temperature sweep even from their nodesets,
-# so gmin and source stepping stay on there. A code that fails runs again with 500 Newton iterations
-# a point, then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step). A sweep must
-# start where its supply sweep ended and may not jump, so that no stepping lands on another
-# operating point.
+# every code needs an operating point of its own at 90 C, because gmin and source stepping from
+# scratch fail at slow (benches/oppoint.py). One transient run at 90 C reaches them all: the supply
+# ramps up from 0 V at code 8, as in the start-up bench, and the code then walks through the other
+# fifteen, each read WALK_SETTLE_US after it was set, three times the code_settle figure at slow. The
+# node voltages of each code's reading are the nodesets of its temperature sweep from 90 C down, run
+# in an ngspice process of its own. A DC sweep that moved one bit at a time failed where the
+# decoder's gates switch, and sixteen supply sweeps from 0 V took about half of a sample's CPU time.
+# At slow, 90 C, some samples need more than the configuration's 20 Newton iterations at the first
+# point or a step of the temperature sweep even from their nodesets, so gmin and source stepping
+# stay on there. A code that fails runs again with 500 Newton iterations a point, then also with a
+# gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step); a code that the walk did not settle first
+# sweeps the supply from 0 V at its own code. A sweep must start where the walk left it and may not
+# jump, so that no stepping lands on another operating point.
 START = "optran 1 1 1 100n 10u 0"
 RETRIES = ("", "itl2=500", "itl2=500 gmin=1e-11")
 SAME_POINT_V = 5e-4
@@ -83,57 +87,105 @@ def body(vdd, code, options):
     return [*oppoint.includes(), f".option {options}" if options else "", DUT.format(vdd=vdd, **drivers(code))]
 
 
-MARK = "supply sweep of code"
+WALK = (8, 9, 10, 11, 12, 13, 14, 15, 7, 6, 5, 4, 3, 2, 1, 0)
+RAMP_US = 10.0
+# code 8 is read 40 us after the ramp, the start-up's settling limit
+FIRST_READ_US = 50.0
+WALK_HOLD_US = 20.0
+WALK_SETTLE_US = 15.0
+EDGE_US = 0.1
+# the transient is read every GRID_US, and VREF must not move more than SETTLED_V over the last
+# GRID_US before a reading
+GRID_US = 5.0
+SETTLED_V = 5e-5
 
 
-def write_supply_sweeps(folder, vdd):
+def read_time_us(index):
+    return FIRST_READ_US + index * WALK_HOLD_US
+
+
+def bit_source(bit, vdd):
+    """PWL source of one register bit over the walk, 0 or 1 V."""
+    level = (WALK[0] >> bit) & 1
+    points = [(0.0, level)]
+    for index in range(1, len(WALK)):
+        new = (WALK[index] >> bit) & 1
+        if new != level:
+            change = read_time_us(index) - WALK_SETTLE_US
+            points += [(change, level), (change + EDGE_US, new)]
+            level = new
+    return f"vb{bit} b{bit} 0 pwl(" + " ".join(f"{time:g}u {value}" for time, value in points) + ")"
+
+
+# trim register, released from reset, through 1 kohm each: its bits follow the supply as it rises
+WALK_DUT = """
+vdd vdd 0 pwl(0 0 {ramp:g}u {vdd:g})
+rrst vdd rst_n 1k
+{sources}
+xdut vdd 0 vref rst_n code0 code1 code2 code3 waver_trim
+xload vref 0 cap_cmim w=36.5u l=36.5u
+"""
+
+
+def write_walk(folder, vdd):
+    sources = []
+    for bit in range(4):
+        sources += [bit_source(bit, vdd), f"bdrv{bit} drv{bit} 0 v=v(vdd)*v(b{bit})", f"rcode{bit} drv{bit} code{bit} 1k"]
+    stop = read_time_us(len(WALK) - 1)
     lines = [
-        "waver-trim supply sweeps of every code at the hot end",
-        *body(vdd, MID_CODE, ""),
-        f".option itl2={oppoint.SWEEP_ITERATIONS}",
+        "waver-trim power-up and walk through the sixteen codes at the hot end",
+        *oppoint.includes(),
+        WALK_DUT.format(ramp=RAMP_US, vdd=vdd, sources="\n".join(sources)),
+        # gear, as in the code-change bench, and a reltol ten times the configuration's, because
+        # the walk gives only nodesets: at slow its readings were within 0.3 uV of the first
+        # points of the temperature sweeps, in 19 s of CPU against 39 s with the configuration's
+        ".option method=gear reltol=1e-3",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         f"option temp={T_HOT:g}",
+        f"tran {GRID_US:g}u {stop:g}u 0 0.5u",
+        "linearize",
+        "wrdata walk.txt all",
+        ".endc",
+        ".end",
+        "",
     ]
-    for code in CODES:
-        lines.append(f"echo {MARK} {code}")
-        lines += [f"alter r{name} {value:g}" for name, value in drivers(code).items()]
-        lines += [f"dc vdd 0 {vdd:.6g} {oppoint.SWEEP_STEPS[0]}", f"wrdata supply{code}.txt all"]
-    lines += [".endc", ".end", ""]
-    deck = folder / "supply_sweeps.sp"
+    deck = folder / "walk.sp"
     deck.write_text("\n".join(lines))
     return deck
 
 
-def supply_points(folder, vdd):
-    """Node voltages at vdd of every code whose sweep converged in the shared run; {code: values}."""
-    for code in CODES:
-        (folder / f"supply{code}.txt").unlink(missing_ok=True)
-    deck = write_supply_sweeps(folder, vdd)
+def walk_points(folder, vdd):
+    """Node voltages of every code that the walk settled; {code: values}."""
+    table = folder / "walk.txt"
+    table.unlink(missing_ok=True)
+    deck = write_walk(folder, vdd)
     try:
-        simulate(folder, deck, check=False)
+        simulate(folder, deck)
+        rows = oppoint.read_rows(table)
     except runlog.BenchError as error:
-        print(f"shared supply sweeps: {error}", file=sys.stderr)
-    log = deck.with_suffix(".log").read_text(errors="replace")
-    parts = re.split(rf"{MARK} (\d+)\n", log)
-    sections = dict(zip(parts[1::2], parts[2::2]))
+        print(f"walk through the codes: {error}", file=sys.stderr)
+        return {}
+    times = np.array([time for time, _ in rows]) * 1e6
     points = {}
-    for code in CODES:
+    for index, code in enumerate(WALK):
         try:
-            if str(code) not in sections:
-                raise runlog.BenchError("not reached")
-            runlog.check_text(sections[str(code)], f"{deck.name}, code {code}")
-            end, values = oppoint.read_last_point(folder / f"supply{code}.txt")
-            if abs(end - vdd) > oppoint.SWEEP_STEPS[0] / 2:
-                raise runlog.BenchError(f"the sweep ends at {end} V")
+            at = int(np.argmin(np.abs(times - read_time_us(index))))
+            if abs(times[at] - read_time_us(index)) > 1e-3 or at == 0:
+                raise runlog.BenchError(f"no reading at {read_time_us(index):g} us")
+            values, before = rows[at][1], rows[at - 1][1]
+            if abs(values["vref"] - before["vref"]) > SETTLED_V:
+                raise runlog.BenchError(f"VREF moved {abs(values['vref'] - before['vref']) * 1e3:.3f} mV "
+                                        f"in the last {GRID_US:g} us")
             for bit in range(4):
                 level = values[f"code{bit}"]
                 if abs(level - (vdd if (code >> bit) & 1 else 0.0)) > 0.05 * vdd:
-                    raise runlog.BenchError(f"code{bit} at {level:.3f} V, the file of another code")
-            points[code] = values
+                    raise runlog.BenchError(f"code{bit} at {level:.3f} V")
+            points[code] = {node: value for node, value in values.items()
+                            if not re.fullmatch(r"b\d|drv\d", node)}
         except (runlog.BenchError, KeyError) as error:
-            print(f"code {code}, shared supply sweep failed: {error}", file=sys.stderr)
+            print(f"code {code}, walk failed: {error}", file=sys.stderr)
     return points
 
 
@@ -177,7 +229,7 @@ simulate.cpu_s = 0.0
 def run_code(folder, vdd, code, values=None):
     """Sweep one code, through the retry sets until one converges; return the set's index.
 
-    values, the code's node voltages from the shared supply sweeps, stand in for its own sweep."""
+    values, the code's node voltages from the walk, stand in for its own supply sweep."""
     result = folder / f"sweep{code}.txt"
     for attempt, options in enumerate(RETRIES):
         result.unlink(missing_ok=True)
@@ -188,7 +240,7 @@ def run_code(folder, vdd, code, values=None):
             temp, vref = read_wrdata(result).vector("v(vref)")
             if abs(vref[0] - values["vref"]) > SAME_POINT_V:
                 raise runlog.BenchError(f"VREF {vref[0]:.4f} V at {temp[0]:g} C, "
-                                        f"{values['vref']:.4f} V at the end of the supply sweep")
+                                        f"{values['vref']:.4f} V at its nodesets")
             jump = np.max(np.abs(np.diff(vref)))
             if jump > JUMP_V:
                 raise runlog.BenchError(f"VREF jumps {jump * 1e3:.2f} mV in one step of the sweep")
@@ -218,7 +270,7 @@ def main():
     folder = runlog.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
     oppoint.write_init(folder)
-    points = supply_points(folder, vdd)
+    points = walk_points(folder, vdd)
     attempt = max(run_code(folder, vdd, code, points.get(code)) for code in CODES)
 
     tc, cold, hot, at_ref = [], [], [], []

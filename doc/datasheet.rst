@@ -344,7 +344,9 @@ The code is chosen once per die with the two-temperature method of the published
 
 1. Hold rst_n high and measure VREF at −10 C for each of the sixteen codes.
 2. Measure VREF at 90 C for the same codes.
-3. Keep the code with the smallest difference between the two readings, and store it in the chip's trim memory.
+3. Keep the code whose reading at 90 C less its reading at −10 C is nearest +0.09 mV, and store it in the chip's trim memory.
+
+The published method keeps the code with the smallest difference. What an ideal slope trim leaves of the nominal tt curve peaks at 20 C, below the middle of the range, so a code that leaves the hot end high widens the box less than one that leaves it low by as much, and the pick aims 0.09 mV above zero (the tie between two neighbouring codes on that curve, measure/trimpick.py). In tt mismatch sample 17 of ``signoff sim signoff/waver_trim.toml trim --corner tt --samples 18`` on ecf6d4b, codes 7 and 8 moved −0.269 and +0.269 mV between the two temperatures, the smallest difference kept code 7 at 8.37 ppm/C, and code 8 gave 6.31 ppm/C.
 
 The trim bench runs the same choice on the transistors and also sweeps every code over the whole range, so that the chosen code can be compared with the best one. It repeats the pick with reading errors drawn uniformly within ±A on each of the 32 readings (1000 draws from a fixed seed) and reports the worst TC picked. Over the 78 finished samples of the run above the worst TC after trim was 14.2 ppm/C for A = 0.1 mV, 19.0 ppm/C for 0.2 mV and 30.7 ppm/C for 0.5 mV. A tester reading VREF to ±0.5 mV at both temperatures therefore keeps the specification's 50 ppm/C, and ±0.1 mV keeps the trimmed TC near the simulated one. Each code moves VREF by one step at 27 C (1.36 to 1.81 mV over the corners and samples), so the code also shifts VREF from its code-8 value.
 

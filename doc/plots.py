@@ -61,10 +61,10 @@ def vref_temperature():
 
 def vref_supply():
     sim("line", "tt")
-    data = read_wrdata(folder("line", "tt_temp_27") / "line.txt")
+    run = folder("line", "tt_temp_27")
     figure, axes = plt.subplots(figsize=SIZE)
     for code in (0, 8, 15):
-        vdd, vref = data.vector(f"v(vref{code})")
+        vdd, vref = read_wrdata(run / f"line{code}.txt").vector("v(vref)")
         axes.plot(vdd, vref * 1e3, label=f"{code}")
     axes.axvspan(1.08, 1.32, color="0.9")
     axes.set_xlabel("VDD (V)")

@@ -14,6 +14,13 @@ TIE_TOLERANCE = 1e-12
 READ_SEED = 20240
 READ_DRAWS = 1000
 
+# the hot-minus-cold reading the pick aims at. What an ideal slope trim leaves of the nominal tt
+# curve peaks at 20 C, below the middle of -10 to 90 C, so a tilt that raises the hot end widens
+# the box less than one that lowers it. With that curve's 0.52 mV a code in the ends difference,
+# the codes on either side of zero tie in box TC where the higher one reads 0.35 mV and the lower
+# one -0.17 mV, 0.09 mV above the middle between them
+TRIM_TARGET_V = 0.09e-3
+
 
 def _codes(codes, expected):
     try:
@@ -45,13 +52,14 @@ def _pick(codes, figure):
     return min(tied, key=lambda code: (abs(code - MID_CODE), code))
 
 
-def two_temperature_pick(codes, v_cold, v_hot, expected=CODES):
-    """Code whose output moves least between the cold and the hot trim temperature."""
+def two_temperature_pick(codes, v_cold, v_hot, expected=CODES, target_v=TRIM_TARGET_V):
+    """Code whose output moves between the cold and the hot trim temperature nearest target_v."""
     codes = _codes(codes, expected)
     cold = finite_vector("v_cold", v_cold)
     hot = finite_vector("v_hot", v_hot)
     same_length(codes=codes, v_cold=cold, v_hot=hot)
-    return _pick(codes, np.abs(hot - cold))
+    target = finite_scalar("target_v", target_v)
+    return _pick(codes, np.abs(hot - cold - target))
 
 
 def best_code(codes, tc_ppm, expected=CODES):
@@ -62,21 +70,22 @@ def best_code(codes, tc_ppm, expected=CODES):
     return _pick(codes, tc)
 
 
-def pick_loss_ppm(codes, v_cold, v_hot, tc_ppm, expected=CODES):
+def pick_loss_ppm(codes, v_cold, v_hot, tc_ppm, expected=CODES, target_v=TRIM_TARGET_V):
     """Box TC of the two-temperature pick less that of the best code."""
-    picked = two_temperature_pick(codes, v_cold, v_hot, expected)
+    picked = two_temperature_pick(codes, v_cold, v_hot, expected, target_v)
     best = best_code(codes, tc_ppm, expected)
     tc = dict(zip(_codes(codes, expected), finite_vector("tc_ppm", tc_ppm)))
     return float(tc[picked] - tc[best])
 
 
 def read_error_tc_ppm(codes, v_cold, v_hot, tc_ppm, amplitude_v, draws=READ_DRAWS, seed=READ_SEED,
-                      expected=CODES):
+                      expected=CODES, target_v=TRIM_TARGET_V):
     """Worst box TC that the pick reaches when every reading carries an error.
 
     Each draw adds its own error to each of the readings (every code at both
     temperatures), uniform between -amplitude_v and +amplitude_v, and picks again.
     """
+    target = finite_scalar("target_v", target_v)
     codes = _codes(codes, expected)
     cold = finite_vector("v_cold", v_cold)
     hot = finite_vector("v_hot", v_hot)
@@ -91,7 +100,7 @@ def read_error_tc_ppm(codes, v_cold, v_hot, tc_ppm, amplitude_v, draws=READ_DRAW
     rng = np.random.default_rng(seed)
     errors = rng.uniform(-amplitude, amplitude, size=(draws, 2, len(codes)))
     tc_of = dict(zip(codes, tc))
-    picks = [_pick(codes, np.abs((hot + error[1]) - (cold + error[0]))) for error in errors]
+    picks = [_pick(codes, np.abs((hot + error[1]) - (cold + error[0]) - target)) for error in errors]
     return float(max(tc_of[code] for code in picks))
 
 

@@ -212,11 +212,22 @@ def test_two_temperature_pick_least_move():
     cold = np.full(16, 0.55)
     hot = cold + (MOVES + 0.5) * 1e-3
     hot[11] = cold[11] + 0.2e-3
-    assert two_temperature_pick(CODES, cold, hot) == 11
-    # sign of the move does not matter, only its size
+    assert two_temperature_pick(CODES, cold, hot, target_v=0.0) == 11
+    # aimed at 0 V, the sign of the move does not matter, only its size
     hot2 = cold - (MOVES + 0.5) * 1e-3
     hot2[3] = cold[3] - 0.1e-3
-    assert two_temperature_pick(CODES, cold, hot2) == 3
+    assert two_temperature_pick(CODES, cold, hot2, target_v=0.0) == 3
+
+
+def test_pick_aims_at_the_target():
+    # codes 7 and 8 move -0.25 and +0.29 mV: aimed at 0 V the pick takes code 7, aimed at the
+    # 0.09 mV of the trim flow it takes code 8
+    cold = np.full(16, 0.55)
+    hot = cold + (np.arange(16) - 8) * 0.54e-3 + 0.29e-3
+    assert two_temperature_pick(CODES, cold, hot, target_v=0.0) == 7
+    assert two_temperature_pick(CODES, cold, hot) == 8
+    with pytest.raises(MeasureError):
+        two_temperature_pick(CODES, cold, hot, target_v=np.nan)
 
 
 def test_pick_does_not_depend_on_order():
@@ -371,21 +382,29 @@ def reading_case(tc_below, tc_above):
 def test_small_reading_error_keeps_the_pick():
     # the pick moves only once two readings can differ by 0.25 mV, so 0.1 mV never moves it
     cold, hot, tc = reading_case(8.0, 10.0)
-    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.0) == pytest.approx(2.0)
-    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.1e-3) == pytest.approx(2.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.0, target_v=0.0) == pytest.approx(2.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.1e-3, target_v=0.0) == pytest.approx(2.0)
+
+
+def test_reading_error_with_the_target():
+    # aimed at 0.09 mV, code 8 (0 mV) is 0.09 mV off and code 9 (0.5 mV) 0.41 mV, so code 9
+    # wins once the two differences are 0.32 mV apart: never with 0.05 mV a reading, but with 0.1 mV
+    cold, hot, tc = reading_case(8.0, 10.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.05e-3) == pytest.approx(2.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.1e-3) == pytest.approx(10.0)
 
 
 def test_larger_reading_error_reaches_the_worst_neighbour():
     cold, hot, tc = reading_case(8.0, 10.0)
-    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.2e-3) == pytest.approx(10.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.2e-3, target_v=0.0) == pytest.approx(10.0)
     cold, hot, tc = reading_case(10.0, 8.0)
-    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.2e-3) == pytest.approx(10.0)
+    assert read_error_tc_ppm(CODES, cold, hot, tc, 0.2e-3, target_v=0.0) == pytest.approx(10.0)
 
 
 def test_reading_error_is_repeatable_and_grows_with_the_amplitude():
     cold, hot, tc = reading_case(8.0, 10.0)
-    first = read_error_tc_ppm(CODES, cold, hot, tc, 0.5e-3)
-    assert first == read_error_tc_ppm(CODES, cold, hot, tc, 0.5e-3)
+    first = read_error_tc_ppm(CODES, cold, hot, tc, 0.5e-3, target_v=0.0)
+    assert first == read_error_tc_ppm(CODES, cold, hot, tc, 0.5e-3, target_v=0.0)
     # two readings of 0.5 mV move a difference by up to 1 mV, so codes up to three away
     # (1.5 mV) can win against code 8, and the worst of them is 32 ppm/C
     assert first == pytest.approx(32.0)
