@@ -151,12 +151,22 @@ xctat vdd 0 vdd vdd ve wt_ctat
 iforce 0 ve {first}
 """
 
-# compliance of the trim units: at the top supply into the swept node
+# compliance of the trim units: at the top supply into the swept node. One DC sweep of vramp first
+# brings the supply up from 0 V with the node at the supply, in steps of a RAMP_DIVIDE-th of the
+# sweep's, and then lowers the node. An operating point from scratch at the top supply failed at
+# slow, -10 C, and the sweep that followed fell back to a transient operating point at every point;
+# with the supply in 20 mV steps the ramp did so near 0.06 V, with 5 mV steps it ran through
 COMPLIANCE = """
-vsweep sweep 0 {top}
-vtop top 0 {top}
+vramp ramp 0 0
+btop top 0 v=min(v(ramp) / {divide}, {top})
+bsweep sweep 0 v=min(v(ramp) / {divide}, {end} - v(ramp))
+.option itl2=200
 {trim_copies}
 """
+RAMP_DIVIDE = 4
+RAMP_TOP = RAMP_DIVIDE * VDD_MAX
+# slack for the sweep's rounding where vramp reaches RAMP_TOP
+RAMP_TOP_SLACK = 1e-6
 
 # the ptat core on a supply swept from 0 V, and copies of the output and ctat mirrors at each
 # headroom: the output's node and ve held that far below the supply
@@ -309,9 +319,11 @@ def block_decks(header):
     trim_copies = [TRIM_COPY.format(copy=copy, gates=" ".join(gate_levels(*units, high="top")))
                    for copy, units in (("add", (ADD_UNITS, 0)), ("sub", (0, SUB_UNITS)))]
     compliance = [sweep_deck(
-        header, f"compliance_{name}", COMPLIANCE.format(top=VDD_MAX, trim_copies="\n".join(trim_copies)),
-        f"option temp={temp:g}\ndc vsweep {VDD_MAX} {COMPLIANCE_BOTTOM} {-COMPLIANCE_STEP}",
-        ("i(vnode_add)", "i(vnode_sub)"),
+        header, f"compliance_{name}",
+        COMPLIANCE.format(divide=RAMP_DIVIDE, top=VDD_MAX, end=f"{RAMP_TOP + VDD_MAX:.6g}",
+                          trim_copies="\n".join(trim_copies)),
+        f"option temp={temp:g}\ndc vramp 0 {RAMP_TOP + VDD_MAX - COMPLIANCE_BOTTOM:.6g} {COMPLIANCE_STEP}",
+        ("v(sweep)", "i(vnode_add)", "i(vnode_sub)"),
     ) for name, temp in TABLE_TEMPS]
     headroom = []
     for name, temp in TABLE_TEMPS:
@@ -402,17 +414,20 @@ def block_parameters(results):
 
 
 def compliance_shares(data):
-    """Share tables of the add and subtract units, from one compliance sweep."""
-    sweep = data.scale
+    """Share tables of the add and subtract units, from one compliance sweep.
+
+    The part of the sweep past the supply's ramp lowers the node from the top supply."""
+    lowered = data.scale >= RAMP_TOP - RAMP_TOP_SLACK
+    sweep = data.vector("v(sweep)")[1][lowered]
     expected = sweep_points(VDD_MAX, COMPLIANCE_BOTTOM, -COMPLIANCE_STEP)
     if sweep.size != expected.size or not np.allclose(sweep, expected, atol=1e-9):
-        raise runlog.BenchError("compliance: the supply sweep is not the expected one")
+        raise runlog.BenchError("compliance: the node's sweep is not the expected one")
     headroom = VDD_MAX - sweep
     top_headroom = (BLOCK_SUPPLIES[0] - VREF_LOAD, BLOCK_SUPPLIES[-1] - VREF_LOAD)
     return {
         # the add units drive into the swept node through its ammeter, the subtract units draw from it
-        "add": share_table(headroom, data.vector("i(vnode_add)")[1], SHARE_GRID, top_headroom),
-        "sub": share_table(sweep, -data.vector("i(vnode_sub)")[1], SHARE_GRID, SUB_SATURATED),
+        "add": share_table(headroom, data.vector("i(vnode_add)")[1][lowered], SHARE_GRID, top_headroom),
+        "sub": share_table(sweep, -data.vector("i(vnode_sub)")[1][lowered], SHARE_GRID, SUB_SATURATED),
     }
 
 

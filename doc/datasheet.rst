@@ -283,7 +283,7 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
      - 1.55
      - %
      - startup
-   * * - recovery to 1 % after 10 us at 0.6 V
+   * - recovery to 1 % after 10 us at 0.6 V
      - every corner, −10 and 90 C
      -
      -
