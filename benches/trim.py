@@ -29,15 +29,15 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 T_COLD = -10.0
 T_HOT = 90.0
-# 27 C, the box TC's reference, falls between points of the 2 C sweep, so its VREF is interpolated
-# from 26 and 28 C (under 0.4 uV from the 1 C sweep's point in every code of a slow sample)
-T_STEP = 2.0
+# 27 C, the box TC's reference, falls between points of the 4 C sweep, so its VREF is interpolated
+# from 26 and 30 C
+T_STEP = 4.0
 T_REF = 27.0
 READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
 # every code needs an operating point of its own at 90 C, because gmin and source stepping from
 # scratch fail at slow (benches/oppoint.py). One transient run at 90 C reaches them all: the supply
-# ramps up from 0 V at code 8, as in the start-up bench, and the code then walks through the other
+# ramps up from 0 V at code 0, as in the start-up bench, and the code then steps up through the other
 # fifteen, each read WALK_SETTLE_US after it was set, three times the code_settle figure at slow. The
 # node voltages of each code's reading are the nodesets of its temperature sweep from 90 C down, run
 # in an ngspice process of its own. A DC sweep that moved one bit at a time failed where the
@@ -87,16 +87,18 @@ def body(vdd, code, options):
     return [*oppoint.includes(), f".option {options}" if options else "", DUT.format(vdd=vdd, **drivers(code))]
 
 
-WALK = (8, 9, 10, 11, 12, 13, 14, 15, 7, 6, 5, 4, 3, 2, 1, 0)
+WALK = tuple(range(16))
 RAMP_US = 10.0
-# code 8 is read 40 us after the ramp, the start-up's settling limit
-FIRST_READ_US = 50.0
-WALK_HOLD_US = 20.0
+# the first code is read 50 us after the ramp, past the start-up's settling limit of 40 us
+FIRST_READ_US = 60.0
+WALK_HOLD_US = 18.0
 WALK_SETTLE_US = 15.0
 EDGE_US = 0.1
 # the transient is read every GRID_US, and VREF must not move more than SETTLED_V over the last
 # GRID_US before a reading
-GRID_US = 5.0
+GRID_US = 6.0
+# the largest time step, where nothing moves
+MAX_STEP_US = 2.0
 SETTLED_V = 5e-5
 
 
@@ -144,7 +146,7 @@ def write_walk(folder, vdd):
         "set num_threads=1",
         "set wr_vecnames",
         f"option temp={T_HOT:g}",
-        f"tran {GRID_US:g}u {stop:g}u 0 0.5u",
+        f"tran {GRID_US:g}u {stop:g}u 0 {MAX_STEP_US:g}u",
         "linearize",
         "wrdata walk.txt all",
         ".endc",

@@ -5,4 +5,4 @@ In the clean-clone runs of the second version, three of the 40 mismatch samples 
 
 It is not one. For seed 15 at code 10, supply sweeps from 0 V at 80, 85, 88, 89 and 90 C all end on the working point (VREF 0.5498 to 0.5500 V), and the temperature sweep from the 90 C nodesets runs through to -10 C with gmin and source stepping allowed, starting at the supply sweep's VREF within a microvolt. The failure was the solver's, not the circuit's.
 
-The trim bench now allows gmin and source stepping after the first iteration from the nodesets. Every temperature sweep must start within 0.5 mV of the VREF of its nodesets and may not move VREF by more than 1 mV in one 2 C step, so that no stepping can land on another operating point unnoticed. In the clean-clone run of 09eccba the three samples gave 11.74, 7.13 and 6.84 ppm/C after trim with pick losses of 1.36, 0 and 0 ppm/C. Seed 15 still needs true gmin stepping at the first point of most codes and took 478 s of ngspice CPU time against about 100 s for the other samples.
+The trim bench now allows gmin and source stepping after the first iteration from the nodesets. Every temperature sweep must start within 0.5 mV of the VREF of its nodesets and may not move VREF by more than 1 mV in one step of the sweep (2 C then, 4 C now), so that no stepping can land on another operating point unnoticed. In the clean-clone run of 09eccba the three samples gave 11.74, 7.13 and 6.84 ppm/C after trim with pick losses of 1.36, 0 and 0 ppm/C. Seed 15 still needs true gmin stepping at the first point of most codes and took 478 s of ngspice CPU time against about 100 s for the other samples.
