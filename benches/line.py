@@ -18,7 +18,9 @@ from measure.linereg import line_reg_ppm_per_v  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 TOP_V = 1.32
-# the sweep's step, and a finer one where it fails
+# the sweep's step, and a finer one where it fails; each point has 200 Newton iterations
+# (benches/oppoint.py), because where the start-up lets go at -10 C the 20 of the configuration
+# failed at slow
 STEPS = (0.005, 0.0025)
 
 # register outputs: rst_n low holds code 8; code 0 and code 15 are set with rst_n high
@@ -38,35 +40,9 @@ xload vref 0 cap_cmim w=36.5u l=36.5u
 
 def sweep(folder, code):
     """VREF of one code against the supply, from 0 V to TOP_V."""
-    result = folder / f"line{code}.txt"
-    for attempt, step in enumerate(STEPS):
-        result.unlink(missing_ok=True)
-        deck = folder / f"line{code}_{attempt}.sp"
-        deck.write_text("\n".join([
-            f"waver-trim line regulation, code {code}",
-            *oppoint.includes(),
-            DUT.format(register=PARTS[code]),
-            # 200 Newton iterations a point, because where the start-up lets go at -10 C the 20 of
-            # the configuration failed at slow
-            f".option itl2={oppoint.SWEEP_ITERATIONS}",
-            ".control",
-            "set num_threads=1",
-            "set wr_vecnames",
-            "save v(vref)",
-            f"dc vdd 0 {TOP_V:g} {step:g}",
-            f"wrdata {result.name} v(vref)",
-            ".endc",
-            ".end",
-            "",
-        ]))
-        try:
-            oppoint.simulate(folder, deck)
-        except runlog.BenchError as error:
-            if attempt == len(STEPS) - 1:
-                raise
-            print(f"code {code}, step {step:g} V: {error}", file=sys.stderr)
-            continue
-        return read_wrdata(result).vector("v(vref)")
+    body = [*oppoint.includes(), DUT.format(register=PARTS[code])]
+    result, _ = oppoint.sweep_supply(folder, f"line{code}", body, TOP_V, steps=STEPS, vectors="v(vref)")
+    return read_wrdata(result).vector("v(vref)")
 
 
 def main():

@@ -11,6 +11,7 @@ point in that deck is a failure, as in every bench.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import runlog
@@ -99,11 +100,12 @@ def read_last_point(path):
     return read_rows(path)[-1]
 
 
-def settle(folder, name, body, vdd, source="vdd", temp=None):
-    """Node voltages at vdd, reached by a DC sweep of the supply source from 0 V, at temp if given."""
+def sweep_supply(folder, name, body, top, steps=SWEEP_STEPS, source="vdd", temp=None, vectors="all"):
+    """DC sweep of the supply source from 0 V to top, at temp if given, with a finer step where a
+    coarser one fails; the wrdata file of vectors and the step that converged."""
     folder = Path(folder)
     result = folder / f"{name}_sweep.txt"
-    for attempt, step in enumerate(SWEEP_STEPS):
+    for attempt, step in enumerate(steps):
         result.unlink(missing_ok=True)
         deck = folder / f"{name}_sweep{attempt}.sp"
         deck.write_text("\n".join([
@@ -114,22 +116,29 @@ def settle(folder, name, body, vdd, source="vdd", temp=None):
             "set num_threads=1",
             "set wr_vecnames",
             f"option temp={temp:g}" if temp is not None else "",
-            f"dc {source} 0 {vdd:.6g} {step}",
-            f"wrdata {result.name} all",
+            f"dc {source} 0 {top:.6g} {step}",
+            f"wrdata {result.name} {vectors}",
             ".endc",
             ".end",
             "",
         ]))
         try:
             simulate(folder, deck)
-        except runlog.BenchError:
-            if attempt == len(SWEEP_STEPS) - 1:
+        except runlog.BenchError as error:
+            if attempt == len(steps) - 1:
                 raise
+            print(f"{name}, step {step:g} V: {error}", file=sys.stderr)
             continue
-        end, values = read_last_point(result)
-        if abs(end - vdd) > step / 2:
-            raise runlog.BenchError(f"{result}: the sweep ends at {end} V, not {vdd} V")
-        return values
+        return result, step
+
+
+def settle(folder, name, body, vdd, source="vdd", temp=None):
+    """Node voltages at vdd, reached by a DC sweep of the supply source from 0 V, at temp if given."""
+    result, step = sweep_supply(folder, name, body, vdd, source=source, temp=temp)
+    end, values = read_last_point(result)
+    if abs(end - vdd) > step / 2:
+        raise runlog.BenchError(f"{result}: the sweep ends at {end} V, not {vdd} V")
+    return values
 
 
 def nodeset_lines(values, skip=()):

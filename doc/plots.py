@@ -64,7 +64,7 @@ def vref_supply():
     run = folder("line", "tt_temp_27")
     figure, axes = plt.subplots(figsize=SIZE)
     for code in (0, 8, 15):
-        vdd, vref = read_wrdata(run / f"line{code}.txt").vector("v(vref)")
+        vdd, vref = read_wrdata(run / f"line{code}_sweep.txt").vector("v(vref)")
         axes.plot(vdd, vref * 1e3, label=f"{code}")
     axes.axvspan(1.08, 1.32, color="0.9")
     axes.set_xlabel("VDD (V)")
