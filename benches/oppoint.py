@@ -21,8 +21,10 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # first iteration on, from the nodesets; gmin and source stepping off
 START = "optran 1 0 0 100n 10u 0"
-# a finer step is tried where a coarser one fails, which happened where the start-up lets go at slow, -10 C
-SWEEP_STEPS = (0.01, 0.005, 0.0025)
+# a finer step is tried where a coarser one fails. 10 mV steps failed at slow, -10 C near 1 V, where the
+# start-up lets go, and the transient operating point that ngspice then tried took minutes, so the
+# sweep starts with the 5 mV of the op and line benches
+SWEEP_STEPS = (0.005, 0.0025)
 # where the start-up lets go at -10 C the 20 Newton iterations a point of the configuration failed
 SWEEP_ITERATIONS = 200
 VALUES_A_LINE = 12

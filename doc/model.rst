@@ -75,7 +75,7 @@ The parameters are read at time 0 from the file named by ``+model_params=PATH``.
      - wt_tca into vref held at 0.55 V with every unit dumped, the seven add units on and the eight subtract units on, each with its own loaded wt_ptat, same sweep as I1
    * - core, add and sub tables
      - compliance of the PTAT core and the trim units at −10, 27 and 90 C
-     - the core: its drain current of MP2 in the sweep below. The trim units: wt_tca with its own wt_ptat at 1.32 V, driving into a node swept from 1.32 V down to 0.1 V in 20 mV steps
+     - the core: its drain current of MP2 in the sweep below. The trim units: wt_tca with its own wt_ptat at 1.32 V, driving into a node swept from 1.32 V down to 0.1 V in 20 mV steps, after a sweep that brings the supply up from 0 V in 5 mV steps with the node at the supply (design failure note Model bench compliance sweep at slow, -10 C)
    * - out and ctat tables
      - compliance of the output and CTAT mirrors at −10, 27 and 90 C
      - wt_ptat, wt_bias and wt_startup on a supply swept from 0 to 1.32 V in 10 mV steps, with 26 copies each of wt_out and wt_ctat whose output (or ve) is held 0 to 0.5 V below the supply; ve is held within 0 to 0.85 V, and points outside take the share of the nearest point at the same supply
