@@ -37,17 +37,18 @@ READ_ERRORS_MV = (0.1, 0.2, 0.5)
 
 # every code needs an operating point of its own at 90 C, because gmin and source stepping from
 # scratch fail at slow (benches/oppoint.py). One transient run at 90 C reaches them all: the supply
-# ramps up from 0 V at code 0, as in the start-up bench, and the code then steps up through the other
-# fifteen, each read WALK_SETTLE_US after it was set, three times the code_settle figure at slow. The
-# node voltages of each code's reading are the nodesets of its temperature sweep from 90 C down, run
-# in an ngspice process of its own. A DC sweep that moved one bit at a time failed where the
-# decoder's gates switch, and sixteen supply sweeps from 0 V took about half of a sample's CPU time.
-# At slow, 90 C, some samples need more than the configuration's 20 Newton iterations at the first
-# point or a step of the temperature sweep even from their nodesets, so gmin and source stepping
-# stay on there. A code that fails runs again with 500 Newton iterations a point, then also with a
-# gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step); a code that the walk did not settle first
-# sweeps the supply from 0 V at its own code. A sweep must start where the walk left it and may not
-# jump, so that no stepping lands on another operating point.
+# ramps up from 0 V with rst_n low, as in the start-up bench, rst_n is released at code 0, and the
+# code then steps up through the other fifteen, each read WALK_SETTLE_US after it was set, three
+# times the code_settle figure at slow. The node voltages of each code's reading are the nodesets of
+# its temperature sweep from 90 C down, run in an ngspice process of its own. A DC sweep that moved
+# one bit at a time failed where the decoder's gates switch, and sixteen supply sweeps from 0 V took
+# about half of a sample's CPU time. At slow, 90 C, some samples need more than the configuration's
+# 20 Newton iterations at the first point or a step of the temperature sweep even from their
+# nodesets, so gmin and source stepping stay on there. A code that fails runs again with 500 Newton
+# iterations a point, then also with a gmin of 1e-11 S (5 pA at 0.5 V, under 0.1 % of a step); a
+# code that the walk did not settle first sweeps the supply from 0 V at its own code. A sweep must
+# start where the walk left it and may not jump, so that no stepping lands on another operating
+# point.
 START = "optran 1 1 1 100n 10u 0"
 RETRIES = ("", "itl2=500", "itl2=500 gmin=1e-11")
 SAME_POINT_V = 5e-4
@@ -89,8 +90,10 @@ def body(vdd, code, options):
 
 WALK = tuple(range(16))
 RAMP_US = 10.0
-# the first code is read 50 us after the ramp, past the start-up's settling limit of 40 us
+# the first code is read 50 us after the ramp and RELEASE_SETTLE_US after rst_n is released, since
+# code 0 moves eight units at once and was still moving 57 uV in 6 us when read 15 us after it
 FIRST_READ_US = 60.0
+RELEASE_SETTLE_US = 25.0
 WALK_HOLD_US = 18.0
 WALK_SETTLE_US = 15.0
 EDGE_US = 0.1
@@ -119,10 +122,20 @@ def bit_source(bit, vdd):
     return f"vb{bit} b{bit} 0 pwl(" + " ".join(f"{time:g}u {value}" for time, value in points) + ")"
 
 
-# trim register, released from reset, through 1 kohm each: its bits follow the supply as it rises
+def reset_source():
+    """PWL source of rst_n over the walk, 0 or 1 V: low through the power-up, released
+    RELEASE_SETTLE_US before the first reading."""
+    release = read_time_us(0) - RELEASE_SETTLE_US
+    return f"vr r 0 pwl(0u 0 {release:g}u 0 {release + EDGE_US:g}u 1)"
+
+
+# trim register through 1 kohm each, its bits following the supply as it rises. rst_n holds code 8
+# through the power-up, as the chip's reset does
 WALK_DUT = """
 vdd vdd 0 pwl(0 0 {ramp:g}u {vdd:g})
-rrst vdd rst_n 1k
+{reset}
+brst drst 0 v=v(vdd)*v(r)
+rrst drst rst_n 1k
 {sources}
 xdut vdd 0 vref rst_n code0 code1 code2 code3 waver_trim
 xload vref 0 cap_cmim w=36.5u l=36.5u
@@ -132,16 +145,18 @@ xload vref 0 cap_cmim w=36.5u l=36.5u
 def write_walk(folder, vdd):
     sources = []
     for bit in range(4):
-        sources += [bit_source(bit, vdd), f"bdrv{bit} drv{bit} 0 v=v(vdd)*v(b{bit})", f"rcode{bit} drv{bit} code{bit} 1k"]
+        sources += [bit_source(bit, vdd), f"bdrv{bit} drv{bit} 0 v=v(vdd)*v(b{bit})",
+                    f"rcode{bit} drv{bit} code{bit} 1k"]
     stop = read_time_us(len(WALK) - 1)
     lines = [
         "waver-trim power-up and walk through the sixteen codes at the hot end",
         *oppoint.includes(),
-        WALK_DUT.format(ramp=RAMP_US, vdd=vdd, sources="\n".join(sources)),
-        # gear, as in the code-change bench, and a reltol ten times the configuration's, because
-        # the walk gives only nodesets: at slow its readings were within 0.3 uV of the first
-        # points of the temperature sweeps, in 19 s of CPU against 39 s with the configuration's
-        ".option method=gear reltol=1e-3",
+        WALK_DUT.format(ramp=RAMP_US, vdd=vdd, reset=reset_source(), sources="\n".join(sources)),
+        # gear and the tight charge tolerance of the code-change bench, without which 15 of 18 walks
+        # at slow stopped with timestep too small in the ramp and others at code changes, and a
+        # reltol ten times the configuration's, because the walk gives only nodesets: its readings
+        # were within 0.3 uV of the first points of the temperature sweeps, in half the CPU time
+        ".option method=gear reltol=1e-3 chgtol=1e-16",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -185,7 +200,7 @@ def walk_points(folder, vdd):
                 if abs(level - (vdd if (code >> bit) & 1 else 0.0)) > 0.05 * vdd:
                     raise runlog.BenchError(f"code{bit} at {level:.3f} V")
             points[code] = {node: value for node, value in values.items()
-                            if not re.fullmatch(r"b\d|drv\d", node)}
+                            if not re.fullmatch(r"b\d|drv\d|r|drst", node)}
         except (runlog.BenchError, KeyError) as error:
             print(f"code {code}, walk failed: {error}", file=sys.stderr)
     return points

@@ -45,3 +45,12 @@ def test_the_walk_sets_each_code_before_its_reading():
             bits = [pwl_value(source, time) for source in sources]
             assert sum(int(round(value)) << bit for bit, value in enumerate(bits)) == code
             assert all(value in (0.0, 1.0) for value in bits)
+
+
+def test_reset_holds_the_power_up_and_is_released_before_the_first_reading():
+    reset = trim.reset_source()
+    assert pwl_value(reset, trim.RAMP_US) == 0.0
+    release = trim.read_time_us(0) - trim.RELEASE_SETTLE_US
+    assert pwl_value(reset, release) == 0.0
+    assert pwl_value(reset, release + trim.EDGE_US) == 1.0
+    assert all(pwl_value(reset, trim.read_time_us(index)) == 1.0 for index in range(len(trim.WALK)))
