@@ -28,7 +28,10 @@ from measure.wrdata import read_wrdata  # noqa: E402
 BLOCKS = ("wt_ptat", "wt_bias", "wt_startup", "wt_ctat", "wt_out", "wt_tca")
 MODEL_SOURCES = ("model/waver_trim_model.sv", "logic/wt_decoder.sv", "benches/model_tb.sv")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-JOBS = 1
+# ngspice runs at a time. The planted fault on the subtract gates is caught by this bench alone, and
+# with one run at a time its three corners took 14 minutes of a clean-clone run while the other
+# cores stood idle
+JOBS = 3
 
 # points of the comparison, as model_tb.sv steps through them
 CODES = tuple(range(16))
