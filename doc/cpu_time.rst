@@ -42,3 +42,29 @@ Second version
 --------------
 
 The second version's benches reach their operating points through supply sweeps from 0 V (design failure note Operating point from scratch), and the trim bench runs sixteen codes, each with a supply sweep of its own at 90 C and a temperature sweep from there, about 58 s of CPU a sample at slow. In a clean-clone run of 21bf739 (empty HOME, CI=true) the waver_trim configuration ran its trim samples twice at slow, once for the locked rows at 1.08 V and once more for the own rows that named the corner without its supply, and two slow samples spent minutes in their retry sets. That run was stopped after 45 minutes of wall time, with every other bench's figures in hand. The own rows now share the locked rows' samples.
+
+Clean-clone runs of the second version, with /usr/bin/time around ``bash .ci/run`` (empty HOME, CI=true, 8 cores). The phases are read from the signoff report lines and the run folders' file times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+     - Wall
+     - What set the wall time
+   * - 67d8653, stopped in its planted faults
+     - 199 min (11,915 s user) up to the stop
+     - 44.8 min up to the stop; waver_trim spec 36.1 min as signoff reported it; model bench runs outside CI shared the cores for about 9 minutes
+     - The model bench's compliance deck at slow, -10 C fell back to a transient operating point at every point, 18 minutes in the spec check and again in the fault run (design failure note Model bench compliance sweep at slow, -10 C). Its trim bench spent 113 CPU minutes on 83 samples.
+   * - 9b2e06d
+     - 184.6 min (10,924 s user, 149 s system)
+     - 39.5 min; waver_trim spec 22.0 min and planted faults 14.4 min as signoff reported them; trim bench runs outside CI shared the cores for most of the planted faults
+     - The trim bench, 86 CPU minutes on 83 samples, 12 of them after a failed walk; the psrr and stability benches at slow, whose supply sweeps in 10 mV steps fell back to a transient operating point for minutes before the 5 mV steps ran; and the model bench of the planted fault on the subtract gates, which ran one ngspice at a time, 7 minutes a corner.
+   * - 5f2b8c4
+     - 193.3 min (11,450 s user, 148 s system)
+     - 29.5 min; waver_trim spec 21.6 min and planted faults 4.9 min as signoff reported them; nothing else ran
+     - The trim bench, 110 CPU minutes on 83 samples (80 s a sample, 2 of them after a failed walk). Its walk now keeps the code-change bench's charge tolerance, which about doubles the walk's time but let all but 2 walks through where 12 of 83 had stopped, and for 5 minutes the model bench's three processes at each corner left 14 processes on the 8 cores, which slows every process. The model bench of the planted fault took 5 minutes instead of 14.
+
+The run of 5f2b8c4 is the one the README and the datasheet cite. It misses both aims of this page: CI at most 20 minutes of wall time on 8 cores, and about 150 CPU minutes. On a machine with 2 cores its 193 CPU minutes would take at least 97 minutes of wall time, inside the 120 minutes that CI must end in there, with little to spare.
+
+Where the time goes: each trim sample runs one walk (about 28 s of CPU on an idle core at slow) and sixteen temperature sweeps, each an ngspice process that spends about 1.2 s of its 2.1 s loading the mismatch netlist, so the nominal sample at slow took 56 s alone on the machine and a sample took 80 s on average in the full run. The model bench simulates sixteen codes of the whole circuit at each corner and runs twice, once for its rows and once for the planted fault. A shared process for the sixteen temperature sweeps, each started from the middle code's nodesets with the register altered, was tried at slow: it took five times as long, for reasons not traced, and it moved the box TC by up to 0.13 ppm/C, so it was dropped.

@@ -117,7 +117,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21bf739 with an empty HOME, which ran ``signoff run signoff/waver_trim.toml`` (run folders under build/signoff/waver_trim). Each transistor figure simulates the whole reference with the drawn core as extracted (Magic's netlist with selft=0 on the npn13G2), and with wt_startup and the decoder as schematic. The corners are tt (1.2 V, 27 C), slow (ss, res, cap and hbt wcs, 1.08 V, −10 C) and fast (ff, bcs, 1.32 V, 90 C), and a row at −10 or 90 C keeps the corner's process and supply. Figures are for the nominal sample unless mismatch samples are named.
+Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 5f2b8c4 with an empty HOME, which ran ``signoff run signoff/waver_trim.toml`` (run folders under build/signoff/waver_trim). Each transistor figure simulates the whole reference with the drawn core as extracted (Magic's netlist with selft=0 on the npn13G2), and with wt_startup and the decoder as schematic. The corners are tt (1.2 V, 27 C), slow (ss, res, cap and hbt wcs, 1.08 V, −10 C) and fast (ff, bcs, 1.32 V, 90 C), and a row at −10 or 90 C keeps the corner's process and supply. Figures are for the nominal sample unless mismatch samples are named.
 
 .. list-table::
    :header-rows: 1
@@ -153,57 +153,57 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
    * - TC after the two-temperature trim
      - nominal sample, tt, slow, fast
      - 3.99
-     - 6.34
-     - 7.43
+     - 6.30
+     - 7.45
      - ppm/C
      - trim
-   * - TC after the two-temperature trim, 38 of 40 mismatch samples (seeds 22 and 38 fail the sweep near 90 C, design failure note Trim bench at slow, 90 C)
+   * - TC after the two-temperature trim, 40 mismatch samples
      - slow, 1.08 V
-     - 5.93
+     - 5.46
      -
-     - 10.12
+     - 10.40
      - ppm/C
      - trim
    * - TC after the two-temperature trim, 40 mismatch samples
      - tt
-     - 3.87
+     - 4.33
      -
-     - 8.63
+     - 7.87
      - ppm/C
      - trim
    * - TC lost by the two-temperature pick against the best code
-     - 78 finished samples at slow, 1.08 V and tt
+     - 80 mismatch samples at slow, 1.08 V and tt, and the nominal samples
      -
      -
-     - 1.88
+     - 0.30
      - ppm/C
      - trim
    * - TC of the untrimmed code 8
      - nominal sample, slow, tt, fast
      - 12.7
-     - 17.3
-     - 43.2
+     - 17.4
+     - 43.3
      - ppm/C
      - trim
    * - residual after an ideal slope trim (box TC of VREF less its line through −10 and 90 C)
      - nominal sample, tt, slow, fast
-     - 4.38
-     - 4.38
+     - 4.37
+     - 4.37
      - 6.12
      - ppm/C
      - trim
    * - trim step at 27 C
      - every corner and sample
-     - 1.36
+     - 1.41
      - 1.60
-     - 1.81
+     - 1.80
      - mV
      - trim
    * - line regulation, 1.08 to 1.32 V
      - codes 0, 8 and 15, 27 C, every corner
      -
      -
-     - 564
+     - 563
      - ppm/V
      - line
    * - line regulation, 1.08 to 1.32 V
@@ -229,9 +229,9 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
      - op
    * - PSRR at 100 kHz
      - 2 pF load, every corner
-     - 30.1
-     - 31.5
-     - 33.0
+     - 29.1
+     - 30.8
+     - 32.7
      - dB
      - psrr
    * - output resistance at 1 Hz
@@ -240,6 +240,13 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
      - 219
      - 302
      - kohm
+     - psrr
+   * - capacitance on pg at the operating point (cgg of every gate, cdd of every drain, extracted wiring)
+     - code 8, slow, tt, fast
+     - 6.48
+     - 6.95
+     - 7.65
+     - pF
      - psrr
    * - output noise, 0.1 to 10 Hz, from .noise
      - code 8, every corner
@@ -256,38 +263,38 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
      - uVrms
      - psrr
    * - start-up settling to 1 %
-     - 10 us ramp to 1.08 V and to the corner's supply, −10 and 90 C, every corner
+     - 10 us ramp to 1.08 V and to the corner's supply, −10 and 90 C, every corner, and 40 mismatch samples at slow, 1.08 V, −10 C
      -
      -
-     - 37.4
+     - 21.7
      - us
      - startup
    * - start-up settling to 0.1 %
      - as above
      -
      -
-     - 42.5
+     - 26.0
      - us
      - startup
    * - fall of VREF below its running peak at power-up, after 0.1 V
      - as above
      -
      -
-     - 53.9
+     - 2.61
      - mV
      - startup
    * - start-up overshoot
      - as above
      -
      -
-     - 1.55
+     - 0.33
      - %
      - startup
    * - recovery to 1 % after 10 us at 0.6 V
-     - every corner, −10 and 90 C
+     - every corner, −10 and 90 C, and 40 mismatch samples at slow, 1.08 V, −10 C
      -
      -
-     - 5.72
+     - 5.66
      - us
      - startup
    * - settling after a code change to 0.1 %
@@ -333,9 +340,10 @@ Every figure below comes from one ``bash .ci/run`` on a clean clone of commit 21
      - ns
      - flow
 
-Three figures miss a budget of the design and are in the pending list: the code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV), the fall at power-up (53.9 mV against 5 mV) and PSRR (a stretch goal of 40 dB). Line regulation at fast, 90 C and code 15 (1291 ppm/V) stays under the 1500 ppm/V of the rows but over the design's own budget of 1000 ppm/V.
+Two figures miss a limit and are in the pending list: the code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV) and PSRR (29.1 dB at slow against the stretch goal of 40 dB). Line regulation at fast, 90 C and code 15 (1291 ppm/V) stays under the 1500 ppm/V of the rows but over the design's own budget of 1000 ppm/V, which is in the pending list too.
 
-The drawn core measures 0.0525 mm² (the figure wt_core.area_um2 of ``signoff run signoff/wt_core.toml``). Its gate line pg carries 150 fF of extracted wiring and the gates of ten 8u/10u PMOS units of the core (the first version had 58); the full oxide capacitance of those gates is 14.0 pF (``make netcap``), an upper bound of their gate capacitance in operation.
+The drawn core measures 0.0525 mm² (the figure wt_core.area_um2 of ``signoff run signoff/wt_core.toml``). Its gate line pg carries 150 fF of extracted wiring and the gates of ten 8u/10u PMOS units of the core (the first version had 58). At the operating point the psrr bench adds up cgg of every gate, cdd of every drain on pg and the extracted wiring: 6.48 pF at slow, 6.95 pF at tt and 7.65 pF at fast, under the 8 pF of the own row pg_capacitance. The full oxide capacitance of those gates, 14.0 pF (``make netcap``), is an upper bound that no operating point reaches.
+
 
 Trim procedure
 --------------
@@ -348,12 +356,12 @@ The code is chosen once per die with the two-temperature method of the published
 
 The published method keeps the code with the smallest difference. What an ideal slope trim leaves of the nominal tt curve peaks at 20 C, below the middle of the range, so a code that leaves the hot end high widens the box less than one that leaves it low by as much, and the pick aims 0.09 mV above zero (the tie between two neighbouring codes on that curve, measure/trimpick.py). In tt mismatch sample 17 of ``signoff sim signoff/waver_trim.toml trim --corner tt --samples 18`` on ecf6d4b, codes 7 and 8 moved −0.269 and +0.269 mV between the two temperatures, the smallest difference kept code 7 at 8.37 ppm/C, and code 8 gave 6.31 ppm/C.
 
-The trim bench runs the same choice on the transistors and also sweeps every code over the whole range, so that the chosen code can be compared with the best one. It repeats the pick with reading errors drawn uniformly within ±A on each of the 32 readings (1000 draws from a fixed seed) and reports the worst TC picked. Over the 78 finished samples of the run above the worst TC after trim was 14.2 ppm/C for A = 0.1 mV, 19.0 ppm/C for 0.2 mV and 30.7 ppm/C for 0.5 mV. A tester reading VREF to ±0.5 mV at both temperatures therefore keeps the specification's 50 ppm/C, and ±0.1 mV keeps the trimmed TC near the simulated one. Each code moves VREF by one step at 27 C (1.36 to 1.81 mV over the corners and samples), so the code also shifts VREF from its code-8 value.
+The trim bench runs the same choice on the transistors and also sweeps every code over the whole range, so that the chosen code can be compared with the best one. It repeats the pick with reading errors drawn uniformly within ±A on each of the 32 readings (1000 draws from a fixed seed) and reports the worst TC picked. Over the 80 mismatch samples and the three nominal samples of the run above the worst TC after trim was 11.7 ppm/C for A = 0.1 mV, 17.2 ppm/C for 0.2 mV and 30.5 ppm/C for 0.5 mV. A tester reading VREF to ±0.5 mV at both temperatures therefore keeps the specification's 50 ppm/C, and ±0.1 mV keeps the trimmed TC near the simulated one. Each code moves VREF by one step at 27 C (1.41 to 1.80 mV over the corners and samples), so the code also shifts VREF from its code-8 value.
 
 Power-up
 --------
 
-The start-up acts at DC, so any supply ramp and any operating point start the core. After a 10 us ramp of vdd, VREF is within 1 % of its final value after at most 37.4 us and within 0.1 % after at most 42.5 us. VREF rises to about 0.3 V, falls by up to 54 mV when the start-up lets go, and rises again, so a comparator on VREF needs hysteresis or a delay. A chip should treat VREF as invalid for 50 us after vdd reaches 1.08 V. After a brown-out to 0.6 V for 10 us, VREF is back within 1 % at most 5.7 us after the supply returns, with at most 11.1 % of overshoot.
+The start-up acts at DC, so any supply ramp and any operating point start the core. After a 10 us ramp of vdd, VREF is within 1 % of its final value after at most 21.7 us and within 0.1 % after at most 26.0 us, at every corner, both temperature ends and in 40 mismatch samples at slow. Once past 0.1 V, VREF falls at most 2.61 mV below its running peak while the start-up lets go (0.7 pF on the sense node sn holds the injectors on until the core has taken over, design failure note Start-up), so a comparator on VREF with more than 2.6 mV of hysteresis does not chatter. A chip should treat VREF as invalid for 40 us after the start of the supply ramp, the limit of the own row startup_settle. After a brown-out to 0.6 V for 10 us, VREF is back within 1 % at most 5.7 us after the supply returns, with at most 11.7 % of overshoot (fast, 90 C).
 
 Code change
 -----------

@@ -131,6 +131,6 @@ Records
 
 ``make model-yield`` runs the block simulations of the model bench for the 40 mismatch samples at slow, draws 1000 parameter sets from their mean and correlation with seed 1, and trims each set at 1.08 V by the two-temperature method.
 
-The VREF record was last run on the bench of the previous model, whose circuit decks tied the switch gates to their decoder levels, and has not been run again. On that run the model stayed within 0.151 mV of the whole circuit over every code, temperature, corner and supply, and the two-temperature method picks code 6 at tt (box TC 7.3 ppm/C at 1.08 V), 7 at slow (8.5 ppm/C) and 4 at fast (4.2 ppm/C), at both supplies. These are model figures of the nominal sample.
+The VREF record was last run on the bench of the previous model, whose circuit decks tied the switch gates to their decoder levels, and has not been run again. On that run the model stayed within 0.151 mV of the whole circuit over every code, temperature, corner and supply, and the two-temperature method picks code 6 at tt (box TC 7.3 ppm/C at 1.08 V), 7 at slow (8.5 ppm/C) and 4 at fast (4.2 ppm/C), at both supplies. These are model figures of the nominal sample, picked before the pick aimed its hot-minus-cold difference at +0.09 mV (datasheet, Trim procedure), which model/records.py now does too.
 
 The yield record has not been run for the second version. The first version's figures (3-bit trim) no longer describe the IP.

@@ -32,3 +32,5 @@ Attempts on the schematic at tt (psrr bench):
 7. 2 pF from pc to vdd alone: 36.5 dB.
 
 None of them reaches 40 dB, and a 25 pF capacitor would cost about 0.02 mm² and the start-up time, so none was kept. The stretch row stays in the pending list.
+
+In the clean-clone run of 5f2b8c4, after the start-up was given 0.7 pF on sn, the extracted core gives 29.1 dB at slow, 30.8 dB at tt and 32.7 dB at fast, against 30.1, 31.5 and 33.0 dB in the run of 21bf739. Which change of the start-up or of the benches moved it by about 1 dB was not traced.

@@ -27,27 +27,27 @@ The core, wt_core, contains wt_ptat, wt_bias, wt_ctat, wt_out and wt_tca. The to
 
 ## Results
 
-Every bench of the whole reference runs with the drawn core as extracted (Magic's netlist with selft=0 on the npn13G2), and with wt_startup and the decoder as schematics with estimated wire loads. The figures below come from one `bash .ci/run` on a clean clone of 21bf739 with an empty HOME (`signoff run`, build/signoff/NAME/report.json and the run folders), which was stopped in its trim bench's second, duplicated set of slow samples after every other bench had given its figures; the rows that set was for were then split by corner so that they share samples with the locked rows. Where a row covers several corners, the worst value is given with its corner. The datasheet, doc/datasheet.rst, gives the same run in full.
+Every bench of the whole reference runs with the drawn core as extracted (Magic's netlist with selft=0 on the npn13G2), and with wt_startup and the decoder as schematics with estimated wire loads. The figures below come from one `bash .ci/run` on a clean clone of 5f2b8c4 with an empty HOME (`signoff run`, build/signoff/NAME/report.json and the run folders), which ended in SIGNOFF PASS for wt_core and SIGNOFF OPEN for waver_trim, with the code-change kick as the one row that failed, a row of the pending list. Where a row covers several corners, the worst value is given with its corner. The datasheet, doc/datasheet.rst, gives the same run in full.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | VREF of the drawn core alone, code 8 (wt_core.toml) | 0.50 to 0.60 V | met, DRC and LVS clean, SIGNOFF PASS | tt, slow, fast |
 | VREF at code 8, 1.2 V, 27 C | 0.50 to 0.60 V | 0.5473 V | tt |
-| TC after trim, nominal sample | at most 50 ppm/C | 7.43 ppm/C | slow |
-| TC after trim at most 50 ppm/C, 40 mismatch samples, 1.08 V | at least 36 of 40 | 38 of 40 (5.93 to 10.12 ppm/C); seeds 22 and 38 fail the sweep near 90 C, where they show a second operating point (pending list) | slow |
+| TC after trim, nominal sample | at most 50 ppm/C | 7.45 ppm/C | slow |
+| TC after trim at most 50 ppm/C, 40 mismatch samples, 1.08 V | at least 36 of 40 | 40 of 40 (5.46 to 10.40 ppm/C) | slow |
 | start-up, 40 mismatch samples, 1.08 V, -10 C | every sample | 40 of 40 | slow |
 | VREF, 40 mismatch samples, code 8, 1.08 V, -10 C | 0.5225 to 0.5775 V | 0.5405 to 0.5519 V | slow |
-| line regulation, 1.08 to 1.32 V, 27 C, codes 0, 8 and 15 | at most 1500 ppm/V | 564 ppm/V | slow |
+| line regulation, 1.08 to 1.32 V, 27 C, codes 0, 8 and 15 | at most 1500 ppm/V | 563 ppm/V | slow |
 | supply current, 1.2 V, 27 C | at most 8 uA | 3.86 uA | tt |
-| settling after a 10 us ramp, -10 and 90 C | at most 100 us | 37.4 us | slow, 90 C |
+| settling after a 10 us ramp, -10 and 90 C | at most 100 us | 21.7 us | slow, 90 C |
 | phase margin of the follower loop | at least 45 degrees (own row 60) | 90.1 degrees | tt |
 | model against transistors, sixteen codes, -10, 27 and 90 C | at most 2 mV | 0.106 mV | fast |
 | decoder bench and reset test in Icarus | no failure, no unknown output | 0 and 0 | |
 | decoder routed, setup and hold slack at slow and fast with 5 % derate | no violation, slack at least 0 | 0, 2.95 ns, 1.18 ns | |
-| TC after trim at most 30 ppm/C, 40 samples (stretch) | at least 36 of 40 | 40 of 40 (3.87 to 8.63 ppm/C) | tt |
-| PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 30.1 dB, not met | slow |
+| TC after trim at most 30 ppm/C, 40 samples (stretch) | at least 36 of 40 | 40 of 40 (4.33 to 7.87 ppm/C) | tt |
+| PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 29.1 dB, not met | slow |
 
-The own rows of the second version are met in the same run (trim branch drain margins, supply current at most 4.5 uA, start-up settling at most 40 us, pick loss at most 2 ppm/C, TC at most 12 ppm/C in 36 of 40 samples at slow and tt, model at low supply at most 10 mV, line regulation at -10 and 90 C at most 1500 ppm/V), except the code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV), the fall at power-up (53.9 mV against 5 mV) and the slow trim rows for two mismatch samples that fail near 90 C, which stand in signoff/pending with the PSRR stretch row and the other open items (trim step re-centring, the line budget of 1000 ppm/V, the crossings, the curvature correction, the pg capacitance budget and the antenna check that signoff does not run). The kit's antenna deck finds no violation on the drawn core (`make antenna`). CPU time is recorded in doc/cpu_time.rst.
+The own rows of the second version are met in the same run: trim branch drain margins (feeds 6.39 UT, diodes 5.63 UT at the worst corner and end), supply current at most 4.5 uA (3.86 uA), capacitance on pg at most 8 pF (7.65 pF at fast), start-up settling at most 40 us (21.7 us), fall of VREF at power-up at most 5 mV (2.44 mV), pick loss at most 2 ppm/C (0.30 ppm/C), TC at most 12 ppm/C in 36 of 40 samples at slow and tt (40 of 40 at both), model at low supply at most 10 mV (7.46 mV), code-change settling at most 10 us (4.65 us) and line regulation at -10 and 90 C at most 1500 ppm/V (1291 ppm/V at fast, 90 C, code 15). The code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV) is not met and stands in signoff/pending with the PSRR stretch row and the other open items: the trim step's re-centring, the line budget of 1000 ppm/V, the crossings, the curvature correction and the antenna check that signoff does not run. The kit's antenna deck finds no violation on the drawn core (`make antenna`). CPU time is recorded in doc/cpu_time.rst.
 
 ![layout of wt_core](doc/layout.png)
 
