@@ -64,7 +64,11 @@ Clean-clone runs of the second version, with /usr/bin/time around ``bash .ci/run
      - 193.3 min (11,450 s user, 148 s system)
      - 29.5 min; waver_trim spec 21.6 min and planted faults 4.9 min as signoff reported them; nothing else ran
      - The trim bench, 110 CPU minutes on 83 samples (80 s a sample, 2 of them after a failed walk). Its walk now keeps the code-change bench's charge tolerance, which about doubles the walk's time but let all but 2 walks through where 12 of 83 had stopped, and for 5 minutes the model bench's three processes at each corner left 14 processes on the 8 cores, which slows every process. The model bench of the planted fault took 5 minutes instead of 14.
+   * - 9285e47, the same code with the README, the datasheet and this page brought up to date
+     - 204.0 min (12,089 s user, 153 s system)
+     - 31.2 min; waver_trim spec 22.9 min and planted faults 4.9 min as signoff reported them; nothing else ran
+     - The same figure in every row as the run of 5f2b8c4. The trim bench took 120 CPU minutes, 2 of its 83 samples after a failed walk.
 
-The run of 5f2b8c4 is the one the README and the datasheet cite. It misses both aims of this page: CI at most 20 minutes of wall time on 8 cores, and about 150 CPU minutes. On a machine with 2 cores its 193 CPU minutes would take at least 97 minutes of wall time, inside the 120 minutes that CI must end in there, with little to spare.
+The run of 5f2b8c4 is the one the README and the datasheet cite. It misses both aims of this page: CI at most 20 minutes of wall time on 8 cores, and about 150 CPU minutes. On a machine with 2 cores the 193 to 204 CPU minutes of these two runs would take at least 97 to 102 minutes of wall time, inside the 120 minutes that CI must end in there, with little to spare.
 
 Where the time goes: each trim sample runs one walk (about 28 s of CPU on an idle core at slow) and sixteen temperature sweeps, each an ngspice process that spends about 1.2 s of its 2.1 s loading the mismatch netlist, so the nominal sample at slow took 56 s alone on the machine and a sample took 80 s on average in the full run. The model bench simulates sixteen codes of the whole circuit at each corner and runs twice, once for its rows and once for the planted fault. A shared process for the sixteen temperature sweeps, each started from the middle code's nodesets with the register altered, was tried at slow: it took five times as long, for reasons not traced, and it moved the box TC by up to 0.13 ppm/C, so it was dropped.

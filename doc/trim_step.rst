@@ -181,7 +181,7 @@ The nominal sample at tt with wt_tca typed out for SERIES = 5 (step I1/80, third
 Trim bench
 ----------
 
-The trim bench, benches/trim.py, runs in CI for every sample of the TC rows. One ngspice run at 90 C ramps the supply from 0 V in 10 us at code 0 and then steps the code up through the other fifteen in a transient, each read 15 us after it was set and only if VREF has moved less than 50 uV in the last 6 us. One run a code then sweeps the temperature from 90 down to -10 C in 4 C steps, with that code's reading as the nodeset of every node; a code the walk did not settle first sweeps the supply from 0 V at its own code. The first point of each temperature sweep must lie within 0.5 mV of the walk's VREF. VREF at 27 C, the box TC's reference, is interpolated between 26 and 30 C. Against 2 C steps and the earlier walk, the box TC of the picked code moved by at most 0.04 ppm/C in the nominal sample and samples 1 to 3 at slow (``signoff sim signoff/waver_trim.toml trim --corner slow --samples 3``, against the clean-clone run of 67d8653). It prints the figures below for each sample.
+The trim bench, benches/trim.py, runs in CI for every sample of the TC rows. One ngspice run at 90 C ramps the supply from 0 V in 10 us with rst_n low, releases rst_n at code 0 and then steps the code up through the other fifteen in a transient. Code 0 is read 25 us after the release and every other code 15 us after it was set, and only if VREF has moved less than 50 uV in the last 6 us. One run a code then sweeps the temperature from 90 down to -10 C in 4 C steps, with that code's reading as the nodeset of every node; a code the walk did not settle first sweeps the supply from 0 V at its own code. The first point of each temperature sweep must lie within 0.5 mV of the walk's VREF. VREF at 27 C, the box TC's reference, is interpolated between 26 and 30 C. Against the earlier bench (sixteen supply sweeps, 2 C steps), the box TC of the picked code moved by at most 0.05 ppm/C in the nominal sample and samples 1, 2, 3, 15 and 22 at slow (``signoff sim signoff/waver_trim.toml trim --corner slow --samples 40`` on the earlier bench against the clean-clone run of 5f2b8c4), and the extremes over the 80 samples of the two clean-clone runs of 67d8653 and 5f2b8c4 moved by at most 0.05 ppm/C. It prints the figures below for each sample.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ READ_DRAWS = 1000
 # curve peaks at 20 C, below the middle of -10 to 90 C, so a tilt that raises the hot end widens
 # the box less than one that lowers it. With that curve's 0.52 mV a code in the ends difference,
 # the codes on either side of zero tie in box TC where the higher one reads 0.35 mV and the lower
-# one -0.17 mV, 0.09 mV above the middle between them
+# one -0.17 mV, and the middle between them, 0.09 mV, is the target
 TRIM_TARGET_V = 0.09e-3
 
 

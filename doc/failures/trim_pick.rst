@@ -21,6 +21,6 @@ The two codes tie in the published pick, the smallest difference between the two
 Fix
 ---
 
-The pick now keeps the code whose difference is nearest +0.09 mV (measure/trimpick.py, TRIM_TARGET_V). The target comes from the nominal tt curve alone: with its 0.52 mV a code in the difference, two neighbouring codes tie in box TC where the higher one reads 0.35 mV and the lower one -0.17 mV, 0.09 mV above the middle between them. The records of the 36 samples of the run above (18 at 1.2 V and 18 at 1.08 V) were picked again with targets of 0.05 and 0.1 mV: the largest pick loss was 0.12 and 0 ppm/C, against 2.06 ppm/C with no target. Those samples were not held out, since they are the ones the rows judge, and 0.09 mV itself was not tried on them; the clean-clone run gives its figures, and the target also moves the reading-error figures of the datasheet.
+The pick now keeps the code whose difference is nearest +0.09 mV (measure/trimpick.py, TRIM_TARGET_V). The target comes from the nominal tt curve alone: with its 0.52 mV a code in the difference, two neighbouring codes tie in box TC where the higher one reads 0.35 mV and the lower one -0.17 mV, and the middle between them, 0.09 mV, is the target. The records of the 36 samples of the run above (18 at 1.2 V and 18 at 1.08 V) were picked again with targets of 0.05 and 0.1 mV: the largest pick loss was 0.12 and 0 ppm/C, against 2.06 ppm/C with no target. Those samples were not held out, since they are the ones the rows judge, and 0.09 mV itself was not tried on them; the clean-clone run gives its figures, and the target also moves the reading-error figures of the datasheet.
 
 In the clean-clone run of 5f2b8c4, with the target, the largest pick loss was 0.30 ppm/C over the 40 samples at slow, 1.08 V (sample 14) and 0.15 ppm/C over the 40 at tt.
