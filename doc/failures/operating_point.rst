@@ -47,4 +47,4 @@ Two causes were found.
 Fix
 ---
 
-A DC sweep of the supply from 0 V, where the operating point is trivial, follows the power-up and converges at every corner in about 2 s with 0.005 V steps (0.01 V steps failed near 1 V at slow, -10 C, in the psrr and stability benches) and 200 Newton iterations a point (20 failed where the start-up lets go at slow, -10 C). The op and line benches are such sweeps, and the op bench reads its figures at the corner's supply. A bench that needs an operating point for another analysis (psrr, stability and the model's temperature sweeps) first runs the supply sweep and gives the next deck a nodeset of every node at its last point, with the first Newton iteration on and gmin and source stepping off (benches/oppoint.py). That iteration converges at once, and the log check still fails any run that falls back to a transient operating point. The code-change and start-up benches start from 0 V with a supply ramp, and so does the trim bench's walk through the sixteen codes at 90 C, whose readings are the nodesets of its temperature sweeps.
+A DC sweep of the supply from 0 V, where the operating point is trivial, follows the power-up and converges at every corner in about 2 s with 0.005 V steps (0.01 V steps failed near 1 V at slow, -10 C, in the psrr and stability benches of the clean-clone run of 9b2e06d) and 200 Newton iterations a point (20 failed where the start-up lets go at slow, -10 C). The op and line benches are such sweeps, and the op bench reads its figures at the corner's supply. A bench that needs an operating point for another analysis (psrr, stability and the model's temperature sweeps) first runs the supply sweep and gives the next deck a nodeset of every node at its last point, with the first Newton iteration on and gmin and source stepping off (benches/oppoint.py). That iteration converges at once, and the log check still fails any run that falls back to a transient operating point. The code-change and start-up benches start from 0 V with a supply ramp, and so does the trim bench's walk through the sixteen codes at 90 C, whose readings are the nodesets of its temperature sweeps.
