@@ -113,6 +113,10 @@ Operating conditions
      -
      - 1
      - nA
+   * - supply ramp from 0 V, for the start-up figures
+     -
+     - 10
+     - us
 
 Electrical characteristics
 --------------------------
@@ -361,7 +365,7 @@ The trim bench runs the same choice on the transistors and also sweeps every cod
 Power-up
 --------
 
-The start-up acts at DC, so any supply ramp and any operating point start the core. After a 10 us ramp of vdd, VREF is within 1 % of its final value after at most 21.7 us and within 0.1 % after at most 26.0 us, at every corner, both temperature ends and in 40 mismatch samples at slow. Once past 0.1 V, VREF falls at most 2.61 mV below its running peak while the start-up lets go (0.7 pF on the sense node sn holds the injectors on until the core has taken over, design failure note Start-up), so a comparator on VREF with more than 2.6 mV of hysteresis does not chatter. A chip should treat VREF as invalid for 40 us after the start of the supply ramp, the limit of the own row startup_settle. After a brown-out to 0.6 V for 10 us, VREF is back within 1 % at most 5.7 us after the supply returns, with at most 11.7 % of overshoot (fast, 90 C).
+The start-up acts at DC and starts the core from any operating point. Its figures hold for a supply ramp of 10 us. Slower ramps fail. Ramps of 30 and 100 us overshoot far above the final value at slow and tt. At −10 C, ramps of 100 and 300 us at tt and of 100 us to 3 ms at slow leave the core off long after vdd is final, and VREF then overshoots in the same way. After a 10 us ramp of vdd, VREF is within 1 % of its final value after at most 21.7 us and within 0.1 % after at most 26.0 us, at every corner, both temperature ends and in 40 mismatch samples at slow. Once past 0.1 V, VREF falls at most 2.61 mV below its running peak while the start-up lets go (0.7 pF on the sense node sn holds the injectors on until the core has taken over, design failure note Start-up), so a comparator on VREF with more than 2.6 mV of hysteresis does not chatter. After a 10 us ramp, a chip should treat VREF as invalid for 40 us after the start of the supply ramp, the limit of the own row startup_settle. After a brown-out to 0.6 V for 10 us, VREF is back within 1 % at most 5.7 us after the supply returns, with at most 11.7 % of overshoot (fast, 90 C).
 
 Code change
 -----------
@@ -388,7 +392,7 @@ The kit's npn13G2 card is fitted for VBE from 0.65 to 0.96 V at 27 C. At 90 C th
 Real-number model
 -----------------
 
-model/waver_trim_model.sv gives VREF against vdd, temperature, rst_n and code for chip simulations. It solves the loaded node equations of VE and VR with parameters measured on single blocks at a corner, follows each branch's compliance below the working supply, uses wt_decoder for the switch gates, and never gives VREF above vdd. Its valid range is the fitted one, 0 to 1.32 V and −10 to 90 C; outside it, and for an unknown code or rst_n, it warns and gives −1 V, which is no code's value. It agrees with the transistors within 0.106 mV over sixteen codes at −10, 27 and 90 C and 1.08 and 1.32 V, and within 7.46 mV at code 8 from 0.3 to 1.08 V (model bench, extracted core). Its ports, parameters and records are described in doc/model.rst.
+model/waver_trim_model.sv gives VREF against vdd, temperature, rst_n and code for chip simulations. It solves the loaded node equations of VE and VR with parameters measured on single blocks at a corner, follows each branch's compliance below the working supply, uses wt_decoder for the switch gates, and never gives VREF above vdd. Its valid range is the fitted one, 0 to 1.32 V and −10 to 90 C; outside it, and for an unknown code or rst_n, it warns and gives −1 V, which is no code's value. It agrees with the transistors within 0.106 mV over sixteen codes at −10, 27 and 90 C and 1.08 and 1.32 V, and within 7.46 mV at code 8 from 0.3 to 1.08 V (model bench, extracted core). It gives the DC value at each supply and no start-up delay, so it does not show the failure after a slow ramp (Power-up). Its ports, parameters and records are described in doc/model.rst.
 
 Changes from the published design
 ---------------------------------
@@ -417,7 +421,7 @@ The topology is that of A CMOS Bandgap Reference Circuit with a Temperature Coef
    * - A combinational decoder with rst_n forcing code 8, unknown outputs for an unknown code, and no register in the IP
      - A clocked register would draw 9 to 13 uA from a free-running clock, above the 8 uA limit, and a default code would hide an unknown trim input in simulation.
    * - A start-up of two parts that sense a copy of the core current and act at DC, without the published design's capacitors
-     - Any supply ramp and any operating point start the core, and the injectors are off once it runs. The published start-up took up to 0.77 s.
+     - A 10 us supply ramp and any operating point start the core. Slower ramps fail (Power-up). The injectors are off once the core runs. The published start-up took up to 0.77 s.
    * - Every device no longer than 10 um, longer ones as series stacks
      - The kit's MOS models are fitted up to 10 um.
    * - 1.35 pF of MIM on vref, switches of the smallest width (0.15u/0.13u)

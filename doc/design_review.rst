@@ -278,3 +278,8 @@ The first version was reviewed again once its core was drawn and signed off, and
      - minor (budget)
      - Switches and dumps at the smallest width, 0.15u/0.13u: 1.09 mV at tt on the schematic against 2.07 mV at 0.3u.
      - codestep bench, changes 8 to 0, 0 to 15, 15 to 8 and 8 to 15 with rst_n high; own rows code_kick and code_settle.
+   * - 42
+     - Ramps slower than 10 us leave the core off at slow and tt, then VREF overshoots. The datasheet claimed any ramp.
+     - serious (product function)
+     - The datasheet limits its start-up figures to 10 us ramps.
+     - Pending row startup_ramps.

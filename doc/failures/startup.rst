@@ -206,7 +206,7 @@ Settling time, final value and the start flag are taken with startup_figures of 
      - 0.5481
      - yes
 
-A ramp of 1 us shortened the settling time by about 6 us at tt, slow and fast. With a ramp of 100 us VREF settled within 20 us of the end of the ramp.
+A ramp of 1 us shortened the settling time by about 6 us at tt, slow and fast. A ramp of 100 us fails at slow and tt, -10 C. The core stays off long after vdd is final, and VREF then overshoots far above its final value (datasheet, Power-up).
 
 For the DC rows, the same deck runs a .op at 1.2 V with no nodeset, and a DC sweep of vsup from 0 to 1.32 V in 10 mV steps. Every .op and every sweep lands on the running point. VREF in the sweep at 1.08 V matches the transient to 0.1 mV, and the .op at 1.2 V matches a transient to 1.2 V at typical, 27 C (0.5481 V).
 

@@ -47,7 +47,7 @@ Every bench of the whole reference runs with the drawn core as extracted (Magic'
 | TC after trim at most 30 ppm/C, 40 samples (stretch) | at least 36 of 40 | 40 of 40 (4.33 to 7.87 ppm/C) | tt |
 | PSRR at 100 kHz, 2 pF (stretch) | at least 40 dB | 29.1 dB, not met | slow |
 
-The own rows of the second version are met in the same run: trim branch drain margins (feeds 6.39 UT, diodes 5.63 UT at the worst corner and end), supply current at most 4.5 uA (3.86 uA), capacitance on pg at most 8 pF (7.65 pF at fast), start-up settling at most 40 us (21.7 us), fall of VREF at power-up at most 5 mV (2.44 mV), pick loss at most 2 ppm/C (0.30 ppm/C), TC at most 12 ppm/C in 36 of 40 samples at slow and tt (40 of 40 at both), model at low supply at most 10 mV (7.46 mV), code-change settling at most 10 us (4.65 us) and line regulation at -10 and 90 C at most 1500 ppm/V (1291 ppm/V at fast, 90 C, code 15). The code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV) is not met and stands in signoff/pending with the PSRR stretch row and the other open items: the trim step's re-centring, the line budget of 1000 ppm/V, the crossings, the curvature correction and the antenna check that signoff does not run. The kit's antenna deck finds no violation on the drawn core (`make antenna`). CPU time is recorded in doc/cpu_time.rst.
+The own rows of the second version are met in the same run: trim branch drain margins (feeds 6.39 UT, diodes 5.63 UT at the worst corner and end), supply current at most 4.5 uA (3.86 uA), capacitance on pg at most 8 pF (7.65 pF at fast), start-up settling at most 40 us (21.7 us), fall of VREF at power-up at most 5 mV (2.44 mV), pick loss at most 2 ppm/C (0.30 ppm/C), TC at most 12 ppm/C in 36 of 40 samples at slow and tt (40 of 40 at both), model at low supply at most 10 mV (7.46 mV), code-change settling at most 10 us (4.65 us) and line regulation at -10 and 90 C at most 1500 ppm/V (1291 ppm/V at fast, 90 C, code 15). The code-change kick (2.87 mV at tt and 6.74 mV at fast against 2 mV) is not met and stands in signoff/pending with the PSRR stretch row and the other open items: the trim step's re-centring, the line budget of 1000 ppm/V, the crossings, the curvature correction, the start-up after supply ramps slower than 10 us and the antenna check that signoff does not run. The kit's antenna deck finds no violation on the drawn core (`make antenna`). CPU time is recorded in doc/cpu_time.rst.
 
 ![layout of wt_core](doc/layout.png)
 
