@@ -71,12 +71,16 @@ Clean-clone runs of the second version, with /usr/bin/time around ``bash .ci/run
    * - 6bb6dd3, the same circuit and benches as 9285e47 with documents changed
      - 125.9 min (7,389 s user, 164 s system)
      - 19.7 min; waver_trim spec 13.8 min and planted faults 3.5 min as signoff reported them; nothing else ran
-     - Every figure that the README and the datasheet give from the run of 5f2b8c4 came out the same, and the same 2 of 83 trim samples ran after a failed walk. Nothing that runs changed, so the shorter times come from the machine, which was not compared with the earlier one.
+     - Every figure that the README and the datasheet give from the run of 5f2b8c4 came out the same, and the same 2 of 83 trim samples ran after a failed walk. Nothing that runs changed, so the shorter times do not come from the benches.
    * - 6e2c068, this page only changed over 6bb6dd3, with the locked limits compared
      - 119.4 min (7,011 s user, 154 s system)
      - 18.9 min; waver_trim spec 13.1 min and planted faults 4.2 min as signoff reported them; nothing else ran
      - The same verdicts and the same code_kick, psrr, startup_settle, function and model_low_supply figures as the run of 6bb6dd3.
+   * - f3949ed, this page and the pending list only changed over 6e2c068, on the same machine as the two runs above
+     - 152.9 min (8,967 s user, 209 s system)
+     - 32.3 min; waver_trim spec 23.7 min and planted faults 5.6 min as signoff reported them; no other process of the project ran
+     - The same verdicts, the same code_kick, psrr, startup_settle, function, model_low_supply, vref_typ and line_reg_ends figures and the same 2 failed walks as the run of 6bb6dd3. The machine is a virtual one, and its speed varied between these runs for a cause not seen from inside it.
 
-The run of 5f2b8c4 is the one the README and the datasheet cite. It and the run of 9285e47 miss both aims of this page: CI at most 20 minutes of wall time on 8 cores, and about 150 CPU minutes. The runs of 6bb6dd3 and 6e2c068 meet both with the same benches, so whether the aims are met depends on the machine. On a machine with 2 cores the 119 to 204 CPU minutes of these runs would take at least 60 to 102 minutes of wall time, inside the 120 minutes that CI must end in there, with little to spare at the upper end.
+The run of 5f2b8c4 is the one the README and the datasheet cite. It and the run of 9285e47 miss both aims of this page: CI at most 20 minutes of wall time on 8 cores, and about 150 CPU minutes. The runs of 6bb6dd3 and 6e2c068 meet both with the same benches, and the run of f3949ed on the same machine misses the 20 minutes and reaches about 150 CPU minutes, so the same work takes 119 to 204 CPU minutes and 19 to 32 minutes of wall time from run to run, and neither aim is met with any margin. On a machine with 2 cores the 119 to 204 CPU minutes of these runs would take at least 60 to 102 minutes of wall time, inside the 120 minutes that CI must end in there, with little to spare at the upper end.
 
 Where the time goes: each trim sample runs one walk (about 28 s of CPU on an idle core at slow) and sixteen temperature sweeps, each an ngspice process that spends about 1.2 s of its 2.1 s loading the mismatch netlist, so the nominal sample at slow took 56 s alone on the machine and a sample took 80 s on average in the full run. The model bench simulates sixteen codes of the whole circuit at each corner and runs twice, once for its rows and once for the planted fault. A shared process for the sixteen temperature sweeps, each started from the middle code's nodesets with the register altered, was tried at slow: it took five times as long, for reasons not traced, and it moved the box TC by up to 0.13 ppm/C, so it was dropped.
